@@ -4,9 +4,9 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists clean
+.PHONY: all netlists seq clean
 
-all: netlists
+all: netlists seq
 
 netlists: $(NETLISTS)
 
@@ -19,3 +19,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf $(BUILD)
+
+# sequencer for ngspice's d_cosim
+SEQ_LIB := $(BUILD)/seq/fujel_seq_cosim.so
+
+seq: $(SEQ_LIB)
+
+$(SEQ_LIB): rtl/fujel_seq.sv rtl/fujel_seq_cosim.v
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- ../../rtl/fujel_seq.sv ../../rtl/fujel_seq_cosim.v > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }

@@ -1,0 +1,180 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+from fujel_measure import (  # noqa: E402
+    MeasureError,
+    deck_params,
+    deck_stop_time,
+    furthest_mean,
+    mean_between,
+    peak_to_peak,
+    read_listing,
+    read_raw,
+    stress,
+    window_means,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def simulate(case, folder, stop=None):
+    """Run a case deck with the kit's models; return the deck text that the measurement is told of."""
+    text = (CASES / case).read_text()
+    lines = text.rstrip().split("\n")
+    if lines[-1].strip().lower() != ".end":
+        raise AssertionError(f"{case} must end with .end")
+    run_text = text if stop is None else text.replace(".tran 10n 5u", f".tran 10n {stop}")
+    models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert models.is_file(), f"no kit models at {models}"
+    body = run_text.rstrip().split("\n")[:-1]
+    deck = [body[0], f".lib {models} tt", *body[1:],
+            ".control", "set num_threads=1", "run", "write case.raw", "listing e > case.lst", ".endc", ".end"]
+    (folder / "case.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (folder / "case.raw").is_file(), done.stdout
+    return text
+
+
+@pytest.fixture(scope="module")
+def swing(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("swing")
+    deck = simulate("stress_swing.cir", folder)
+    return folder, deck
+
+
+def test_stop_time_and_params_from_deck():
+    deck = "title\n.param t_reg=7u t_off = 11u\n.tran 0.2n 16.5u\n.control\nrun\n.endc\n.end\n"
+    assert deck_stop_time(deck) == pytest.approx(16.5e-6)
+    assert deck_params(deck) == pytest.approx({"t_reg": 7e-6, "t_off": 11e-6})
+    with pytest.raises(MeasureError):
+        deck_stop_time("title\n.op\n.end\n")
+
+
+def test_stress_of_known_swing(swing):
+    folder, deck = swing
+    waves = read_raw(folder / "case.raw", deck_stop_time(deck))
+    devices = read_listing((folder / "case.lst").read_text())
+    kinds = sorted(device.kind for device in devices)
+    assert kinds == ["dnw_diode", "hv_nmos", "hv_nmos", "hv_pmos", "lv_mos"]
+
+    for order in (devices, devices[::-1]):
+        worst = stress(order, waves)
+        # the NMOS whose diffusions swap: 5.2 V to its lower diffusion, not 0.7 V to its source pin
+        assert worst["vgs_5v_max_v"].value == pytest.approx(5.2, abs=1e-3)
+        assert worst["vgs_5v_max_v"].device.startswith("m.xhva")
+        assert worst["vgb_5v_max_v"].value == pytest.approx(5.2, abs=1e-3)
+        # the second NMOS holds the drain-source peak, after the first one's 5.0 V
+        assert worst["vds_5v_max_v"].value == pytest.approx(5.8, abs=1e-3)
+        assert worst["vds_5v_max_v"].device.startswith("m.xhvb")
+        assert worst["v_lv_max_v"].value == pytest.approx(2.2, abs=1e-3)
+        assert worst["dnw_fwd_max_v"].value == pytest.approx(0.35, abs=1e-3)
+        assert 4.1e-6 <= worst["dnw_fwd_max_v"].time <= 4.4e-6
+
+
+def test_pmos_source_is_higher_diffusion(swing):
+    folder, deck = swing
+    waves = read_raw(folder / "case.raw", deck_stop_time(deck))
+    pmos = [device for device in read_listing((folder / "case.lst").read_text()) if device.kind == "hv_pmos"]
+    worst = stress(pmos, waves)
+    assert worst["vgs_5v_max_v"].value == pytest.approx(4.9, abs=1e-3)
+    assert worst["vds_5v_max_v"].value == pytest.approx(4.4, abs=1e-3)
+    assert worst["vgb_5v_max_v"].value == pytest.approx(0.5, abs=1e-3)
+
+
+def test_ripple_inside_window_only(swing):
+    folder, deck = swing
+    waves = read_raw(folder / "case.raw", deck_stop_time(deck))
+    vout = waves.voltage("vout")
+    assert peak_to_peak(waves.time, vout, 1e-6, 4e-6) == pytest.approx(0.30, abs=1e-3)
+    assert peak_to_peak(waves.time, vout, 0.0, 4e-6) == pytest.approx(1.05, abs=1e-3)
+    with pytest.raises(MeasureError):
+        peak_to_peak(waves.time, vout, 4e-6, 6e-6)
+
+
+def test_truncated_raw_fails(swing, tmp_path):
+    folder, deck = swing
+    data = (folder / "case.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: int(len(data) * 0.6)])
+    with pytest.raises(MeasureError):
+        read_raw(cut, deck_stop_time(deck))
+
+
+def test_garbled_raw_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: nothing\nNo. Points: 12\n" + bytes(range(256)))
+    with pytest.raises(MeasureError):
+        read_raw(garbled, 1e-6)
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "absent.raw", 1e-6)
+
+
+def test_raw_ending_before_stop_time_fails(tmp_path):
+    # a well-formed file that stops early, as ngspice leaves one after an aborted analysis
+    deck = simulate("stress_swing.cir", tmp_path, stop="3u")
+    waves = read_raw(tmp_path / "case.raw", 3e-6)
+    assert waves.time[-1] == pytest.approx(3e-6)
+    with pytest.raises(MeasureError, match="short of the deck's stop time"):
+        read_raw(tmp_path / "case.raw", deck_stop_time(deck))
+
+
+def test_unknown_device_fails(tmp_path):
+    simulate("listing_unknown.cir", tmp_path)
+    with pytest.raises(MeasureError, match="no known class"):
+        read_listing((tmp_path / "case.lst").read_text())
+
+
+def test_missing_node_fails(swing):
+    folder, deck = swing
+    waves = read_raw(folder / "case.raw", deck_stop_time(deck))
+    with pytest.raises(MeasureError):
+        waves.voltage("nowhere")
+
+
+def skip_wave(first, second):
+    """Two skip periods of 2 us, each a 0.25 V decay sawtooth: the first about `first`, the second about `second`."""
+    time = np.linspace(0, 4e-6, 4001)
+    centre = np.where(time < 2e-6, first, second)
+    phase = (time % 2e-6) / 2e-6
+    return time, centre + 0.125 - 0.25 * phase
+
+
+@pytest.mark.parametrize("first, second, expected", [(5.23, 5.10, 5.23), (5.10, 5.23, 5.23), (4.75, 5.10, 4.75), (5.10, 4.75, 4.75)])
+def test_furthest_window_mean_in_both_orders(first, second, expected):
+    time, vout = skip_wave(first, second)
+    means = window_means(time, vout, 0, 4e-6, 1e-6, 0.05e-6)
+    assert len(means) == 61
+    start, mean = furthest_mean(means, 5.0)
+    # the worst window sits where one skip period's high half lies, not at a fixed phase
+    assert abs(mean - expected) < 0.07
+    assert abs(mean - 5.0) > abs(expected - 5.0) - 0.07
+
+
+def test_mean_of_known_ramp():
+    time = np.linspace(0, 2e-6, 201)
+    ramp = 4.0 + time * 1e6
+    assert mean_between(time, ramp, 0.5e-6, 1.5e-6) == pytest.approx(5.0, abs=1e-9)
+    assert mean_between(time, ramp, 0.0, 1.0e-6) == pytest.approx(4.5, abs=1e-9)
+    with pytest.raises(MeasureError):
+        window_means(time, ramp, 1e-6, 3e-6, 1e-6, 0.1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: spicelib 1.6.4 get_axis() refuses ngspice's axis of type 'time'")
+def test_spicelib_reads_ngspice_axis(swing):
+    from spicelib import RawRead
+
+    folder, _ = swing
+    RawRead(str(folder / "case.raw"), dialect="ngspice", verbose=False).get_axis()
+
+
+def test_tools_present():
+    for tool in ("ngspice",):
+        assert shutil.which(tool), f"{tool} is not installed"

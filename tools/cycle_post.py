@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Figures of one cycle run read from its raw file and listing: stress, regulation mean and ripple."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from fujel_measure import MeasureError, deck_params, deck_stop_time, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
+
+TARGET_V = 5.0
+WINDOW_S = 1e-6
+STEP_S = 0.05e-6
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--deck", default="run.sp")
+    parser.add_argument("--raw", default="cycle.raw")
+    parser.add_argument("--listing", default="cycle.lst")
+    arguments = parser.parse_args()
+    folder = Path(arguments.dir)
+
+    try:
+        deck = (folder / arguments.deck).read_text()
+        stop = deck_stop_time(deck)
+        params = deck_params(deck)
+        for name in ("t_reg", "t_off"):
+            if name not in params:
+                raise MeasureError(f"the deck sets no .param {name}")
+        waves = read_raw(folder / arguments.raw, stop)
+        devices = read_listing((folder / arguments.listing).read_text())
+        worst = stress(devices, waves)
+
+        # regulation: windows slide over the skip periods that end where EN falls
+        vout = waves.voltage("vout")
+        means = window_means(waves.time, vout, params["t_reg"], params["t_off"], WINDOW_S, STEP_S)
+        start, mean = furthest_mean(means, TARGET_V)
+        ripple = peak_to_peak(waves.time, vout, params["t_reg"], params["t_off"])
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}")
+        return 1
+
+    counts = {}
+    for device in devices:
+        counts[device.kind] = counts.get(device.kind, 0) + 1
+    print("devices checked: " + ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items())))
+    for name, found in worst.items():
+        if found.device:
+            print(f"{name} = {found.value:.4f}")
+            print(f"worst {name}: {found.device} at {found.time * 1e6:.4f} us")
+        elif name != "dnw_fwd_max_v":
+            print(f"error: no device for {name}")
+            return 1
+    print(f"vout_mean_v = {mean:.4f}")
+    print(f"worst mean window starts at {start * 1e6:.3f} us of {len(means)} windows")
+    print(f"ripple_mv = {ripple * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
