@@ -4,7 +4,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists seq clean
+.PHONY: all setup netlists seq cycle test schematics clean
 
 all: netlists seq
 
@@ -30,3 +30,29 @@ $(SEQ_LIB): rtl/fujel_seq.sv rtl/fujel_seq_cosim.v
 	cd $(@D) && ngspice vlnggen -- ../../rtl/fujel_seq.sv ../../rtl/fujel_seq_cosim.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }
+
+# Python packages that tools/ imports, and a check that the simulators are there
+SETUP := $(BUILD)/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice xschem verilator signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@touch $@
+
+# main job: one cycle run at the typical corner
+cycle: setup netlists seq
+	signoff sim signoff/fujel.toml cycle --corner tt
+
+# measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
+test: setup netlists seq
+	python3 -m pytest -q tests
+	signoff run signoff/fujel.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# schematics are typed out by short scripts; this rewrites them after a script changes
+schematics:
+	for block in $(CELLS); do python3 xschem/scripts/$$block.py xschem/$$block.sch; done

@@ -120,7 +120,7 @@ class Device:
 MOS_CLASSES = [
     (re.compile(r"sky130_fd_pr__nfet_g5v0d10v5$"), "hv_nmos"),
     (re.compile(r"sky130_fd_pr__pfet_g5v0d10v5$"), "hv_pmos"),
-    (re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$"), "lv_mos"),
+    (re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$"), "lv_mos"),
 ]
 DIODE_CLASSES = [
     (re.compile(r"sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn)$"), "dnw_diode"),

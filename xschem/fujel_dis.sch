@@ -7,8 +7,9 @@ E {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=VOUT}
 C {ipin.sym} 0 -80 0 0 {name=p2 lab=dis_on}
 C {iopin.sym} 0 -60 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=M1 W=10 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 0 0 0 {name=M1 W=5 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=VOUT}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=dis_on}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
+T {sized by saturation current at ss and -40 C, L=1 keeps the leakage low} 140 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,45 @@
+* fujel charge-pump macro, top level
+
+.subckt fujel VDD VSS VOUT CLK EN RST_N VREF READY
+
+* pin receivers
+xclk_rx CLK VSS VSS VDD VDD clk_i sky130_fd_sc_hd__clkbuf_2
+xen_rx EN VSS VSS VDD VDD en_i sky130_fd_sc_hd__buf_1
+xrst_rx RST_N VSS VSS VDD VDD rst_i sky130_fd_sc_hd__buf_1
+
+* sequencer clock gate: open while RST_N and (EN or busy), so reset held low stops every register
+xgate_or en_i busy rst_i VSS VSS VDD VDD gate_en sky130_fd_sc_hd__o21a_1
+xgate clk_i gate_en VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__dlclkp_1
+* clock pins and wiring of about 15 flops
+cw_seq_clk seq_clk VSS 40f
+
+* sequencer logic in Verilator; every bridge has its own edges and delays
+xabove_rx above VSS VSS VDD VDD above_i sky130_fd_sc_hd__buf_1
+aseq_in [seq_clk en_i rst_i above_i] [d_clk d_en d_rst d_above] seq_receive
+aseq [d_clk d_en d_rst d_above] [d_clk_en d_dis_on d_div_en d_comp_en d_ready d_busy] seq_logic
+aseq_out [d_clk_en d_dis_on d_div_en d_comp_en d_ready d_busy] [s_clk_en s_dis_on s_div_en s_comp_en s_ready s_busy] seq_drive
+.model seq_receive adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model seq_logic d_cosim(simulation="$ROOT/build/seq/fujel_seq_cosim.so" delay=50p)
+.model seq_drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=150p t_fall=150p input_load=1f)
+
+* sequencer output cells
+xclk_en_tx s_clk_en VSS VSS VDD VDD clk_en sky130_fd_sc_hd__buf_1
+xdis_on_tx s_dis_on VSS VSS VDD VDD dis_on sky130_fd_sc_hd__buf_2
+xdiv_en_tx s_div_en VSS VSS VDD VDD div_en sky130_fd_sc_hd__buf_1
+xcomp_en_tx s_comp_en VSS VSS VDD VDD comp_en sky130_fd_sc_hd__buf_1
+xready_tx s_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
+xbusy_tx s_busy VSS VSS VDD VDD busy sky130_fd_sc_hd__buf_1
+
+* analog blocks
+xclkgen VDD VSS clk_i clk_en above p1 p2 b1 b2 fujel_clkgen
+xpump VDD VSS p1 p2 b1 b2 VOUT fujel_pump
+xdiv VOUT vfb div_en VSS fujel_div
+xcomp VDD VSS vfb VREF comp_en above fujel_comp
+xdis VOUT dis_on VSS fujel_dis
+
+* wire load estimates between blocks
+cw_above above VSS 5f
+cw_vfb vfb VSS 5f
+cw_clk_i clk_i VSS 10f
+
+.ends fujel
