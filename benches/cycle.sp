@@ -2,7 +2,7 @@ fujel whole-macro cycle: wake-up, regulation, short power-downs, power-down
 .include ../spice/fujel.spice
 
 .param iload=10u
-.param t_en=0.5u t_pulse=5u t_rst=6u t_reg=7u t_off=11u t_pd=15.5u t_stop=16.5u
+.param t_en=0.5u t_pulse=5.5u t_rst=6.5u t_reg=11u t_off=15u t_pd=19.5u t_stop=20.5u
 .param t_edge=200p
 
 vsupply vdd 0 {vdd}
@@ -44,11 +44,13 @@ cready ready 0 20f
 .meas tran vout_pd_mv param='abs(vout_pd)*1e3'
 
 .control
-* rerun as a copy that saves only device terminals; signoff names the deck run.sp
+* rerun as a copy that saves only device terminals; signoff names the deck run.sp, and batch
+* mode would run the first circuit again after this block without the quit
 listing e > cycle.lst
 shell python3 $ROOT/tools/saved_deck.py run.sp cycle.lst cycle_saved.sp vout en --current vsupply
 source cycle_saved.sp
 run
 write cycle.raw
+quit
 .endc
 .end

@@ -56,6 +56,10 @@ def test_stop_time_and_params_from_deck():
     assert deck_params(deck) == pytest.approx({"t_reg": 7e-6, "t_off": 11e-6})
     with pytest.raises(MeasureError):
         deck_stop_time("title\n.op\n.end\n")
+    braced = "title\n.param t_off=11u t_stop={t_off+5.5u}\n.tran 0.1n {t_stop}\n.end\n"
+    assert deck_stop_time(braced) == pytest.approx(16.5e-6)
+    with pytest.raises(MeasureError):
+        deck_stop_time("title\n.tran 0.1n {t_nowhere}\n.end\n")
 
 
 def test_stress_of_known_swing(swing):

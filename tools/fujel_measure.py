@@ -6,7 +6,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 
 class MeasureError(Exception):
@@ -30,12 +29,41 @@ def deck_cards(deck_text):
     return [line.strip() for line in text.split("\n") if line.strip() and not line.lstrip().startswith("*")]
 
 
+TOKEN = re.compile(r"(?P<number>(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[tgkmunpfa])?)|(?P<name>[a-z_]\w*)|(?P<other>[-+*/() ])", re.I)
+
+
+def evaluate(word, params):
+    """A number, or a brace expression of numbers, parameters and + - * / ( )."""
+    text = word.strip().strip("'\"")
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+    parts, position, body = [], 0, text[1:-1]
+    while position < len(body):
+        match = TOKEN.match(body, position)
+        if not match:
+            raise MeasureError(f"cannot evaluate {word!r}")
+        if match["number"]:
+            parts.append(repr(spice_number(match["number"])))
+        elif match["name"]:
+            if match["name"].lower() not in params:
+                raise MeasureError(f"{word!r}: no .param {match['name']}")
+            parts.append(repr(params[match["name"].lower()]))
+        else:
+            parts.append(match["other"])
+        position = match.end()
+    try:
+        return float(eval("".join(parts), {"__builtins__": {}}, {}))
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise MeasureError(f"cannot evaluate {word!r}: {error}") from None
+
+
 def deck_stop_time(deck_text):
     stops = []
+    params = deck_params(deck_text)
     for line in deck_cards(deck_text):
         words = line.split()
         if words[0].lower() in (".tran", "tran") and len(words) >= 3:
-            stops.append(spice_number(words[2]))
+            stops.append(evaluate(words[2], params))
     if not stops:
         raise MeasureError("the deck has no transient analysis")
     return max(stops)
@@ -49,7 +77,7 @@ def deck_params(deck_text):
             continue
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
             try:
-                found[name.lower()] = spice_number(value)
+                found[name.lower()] = evaluate(value, found)
             except MeasureError:
                 pass
     return found
@@ -60,52 +88,68 @@ def deck_params(deck_text):
 @dataclasses.dataclass
 class Waves:
     time: np.ndarray
-    traces: dict
+    columns: dict
+    data: np.ndarray
+    cache: dict = dataclasses.field(default_factory=dict)
 
     def voltage(self, node):
-        if node == "0" or node.lower() == "gnd":
+        key = node.lower()
+        if key in ("0", "gnd"):
             return np.zeros_like(self.time)
-        try:
-            return self.traces[f"v({node.lower()})"]
-        except KeyError:
-            raise MeasureError(f"node {node} is not in the raw file; save it") from None
+        if key not in self.cache:
+            try:
+                trace = np.ascontiguousarray(self.data[:, self.columns[f"v({key})"]])
+            except KeyError:
+                raise MeasureError(f"node {node} is not in the raw file; save it") from None
+            if not np.all(np.isfinite(trace)):
+                raise MeasureError(f"node {node} is not finite")
+            self.cache[key] = trace
+        return self.cache[key]
 
 
-def _header_points(path):
+def _header(path):
+    """Variable names, point count and data offset of an ngspice binary raw file with one real plot."""
     with open(path, "rb") as stream:
-        head = stream.read(1 << 20)
-    match = re.search(rb"No\. Points:\s*(\d+)", head)
-    if not match or b"Binary:" not in head and b"Values:" not in head:
-        raise MeasureError(f"{path}: no raw-file header")
-    return int(match[1])
+        head = stream.read(1 << 22)
+    marker = head.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary raw-file header")
+    text = head[:marker].decode("latin-1")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", text)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", text)[1])
+        flags = re.search(r"Flags:\s*(.*)", text)[1].split()
+        listed = text.split("Variables:\n", 1)[1].strip("\n").split("\n")
+    except (TypeError, IndexError):
+        raise MeasureError(f"{path}: garbled raw-file header") from None
+    if "complex" in flags:
+        raise MeasureError(f"{path}: a complex plot is no transient")
+    names = [line.split("\t")[2] if len(line.split("\t")) > 2 else "" for line in listed]
+    if len(names) != count or not names or names[0] != "time":
+        raise MeasureError(f"{path}: the header lists {len(names)} variables where it counts {count}")
+    return names, points, marker + len(b"Binary:\n")
 
 
 def read_raw(path, stop_time):
-    """All traces of a transient raw file, which must reach the deck's stop time."""
+    """Node voltages of a transient raw file, which must reach the deck's stop time.
+
+    spicelib 1.6.4 refuses ngspice's axis of type 'time', cannot read a file where an XSPICE
+    bridge repeats a current's name, and runs out of memory on a cycle run's 280 MB; numpy reads
+    the file instead."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise MeasureError(f"{path}: missing or empty")
-    points = _header_points(path)
-    try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        # spicelib's get_axis() refuses ngspice's axis of type 'time', so read it as a trace
-        time = np.asarray(raw.get_trace("time").get_wave(), dtype=float)
-        traces = {name.lower(): np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names if name.lower() != "time"}
-    except MeasureError:
-        raise
-    except Exception as error:
-        raise MeasureError(f"{path}: unreadable raw file ({error})") from None
-    if len(time) != points or any(len(trace) != points for trace in traces.values()):
-        raise MeasureError(f"{path}: {len(time)} points read where the header gives {points}")
-    if points < 2 or not np.all(np.diff(time) > 0) or not np.all(np.isfinite(time)):
+    names, points, offset = _header(path)
+    size = path.stat().st_size - offset
+    if size != points * len(names) * 8:
+        raise MeasureError(f"{path}: {size} data bytes where {points} points of {len(names)} variables need {points * len(names) * 8}")
+    data = np.fromfile(path, dtype="<f8", offset=offset).reshape(points, len(names))
+    time = np.array(data[:, 0])
+    if points < 2 or not np.all(np.isfinite(time)) or not np.all(np.diff(time) > 0):
         raise MeasureError(f"{path}: time does not increase")
     if time[-1] < stop_time * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {time[-1]:.6g} s, short of the deck's stop time {stop_time:.6g} s")
-    for name, trace in traces.items():
-        if not np.all(np.isfinite(trace)):
-            raise MeasureError(f"{path}: {name} is not finite")
-    return Waves(time, traces)
+    return Waves(time, {name.lower(): index for index, name in enumerate(names) if name.lower().startswith("v(")}, data)
 
 
 # expanded listing

@@ -1,0 +1,103 @@
+# fujel
+
+fujel is a 5.0 V charge-pump hard macro on SKY130 that drives the antenna-switch gate of a
+duty-cycled sub-GHz radio. A four-stage, four-phase charge-transfer pump of g5v0d10v5 NMOS in
+deep n-well runs from the 1.62 to 1.98 V supply at 25 MHz. Its transfer switches have gates
+boosted through auxiliary transistors and capacitors, switched bulks, a 3 pF cap_mim_m3_1 pump
+capacitor and a Cmid and a Cblnc per stage. A comparator watches a resistive divider of the output
+against the radio's 1.2 V reference and stops the pump clock between pulses (skip regulation).
+A small SystemVerilog sequencer orders wake-up and power-down, and the macro powers down to
+leakage and wakes in a few microseconds.
+
+```
+ CLK 25 MHz ─┬──────────────────────────────┐
+ EN ─────┐   │ gated                        v
+ RST_N ──┤ ┌─┴──────────┐ clk_en  ┌──────────────┐ p1 p2 b1 b2 ┌─────────────┐
+         └>│ fujel_seq  ├────────>│ fujel_clkgen ├────────────>│ fujel_pump  ├──┬──> VOUT
+ READY <───┤            │         └──────────────┘             └─────────────┘  │   20 pF and
+           │            │ dis_on          ^ above                ┌───────────┐  │   load outside
+           │            ├─────────────────┼─────────────────────>│ fujel_dis ├──┤
+           │            │ div_en  ┌───────┼──────┐               └───────────┘  │
+           │            ├────────>│ fujel_div    │<─────────────────────────────┘
+           │            │ comp_en └───────┼──────┘
+           │            │                 │ vfb
+           │            │<──above─┤ fujel_comp   │<── VREF 1.2 V
+           └────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| cell | source | function |
+|---|---|---|
+| fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, sequencer clock gate, sequencer bridges and output cells, the five blocks |
+| fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with delay chains, tapered drivers for p1, p2, b1, b2 |
+| fujel_pump | `xschem/fujel_pump.sch` | four charge-transfer stages with boosted gates, switched bulks and the kit's well diodes |
+| fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
+| fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
+| fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
+| fujel_seq | `rtl/fujel_seq.sv` | EN and RST_N synchronisers, asynchronous power-down, settle count, divider hold count, READY |
+
+The schematics are typed out by the scripts in `xschem/scripts/` (`make schematics`), and a test
+checks that each committed schematic is its script's output. The sequencer runs in ngspice through
+d_cosim, compiled by Verilator from `rtl/fujel_seq.sv` behind `rtl/fujel_seq_cosim.v`, which gives
+d_cosim one input vector and one output vector. Its pins pass sky130_fd_sc_hd cells at transistor
+level, and its clock passes a sky130_fd_sc_hd__dlclkp_1 enabled by RST_N and (EN or busy).
+
+## Benches
+
+| bench | circuit and stimulus | figures |
+|---|---|---|
+| cycle | whole macro, settled power-down, EN rises, regulation, a 0.2 us EN low pulse, a one-period RST_N pulse, regulation, EN falls, power-down held | t_wake_us, vout_mean_v, ripple_mv, idd_reg_ua, vout_pd_mv, idd_pd_ua, stress maxima, dnw_fwd_max_v |
+| pdstop | whole macro, CLK stops as EN falls | vout_pd_mv, idd_pd_ua |
+| iopen | clock generator, pump, divider on and discharge switch off, VOUT held at 5.0 V | iout_ua |
+| clkphase | clock generator on the pump's load, gated and stopped clocks | nonoverlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip |
+| comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
+| divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
+| pump | pump with bench-made phases | iout_ua and start-up |
+
+Stress, the regulation mean and the ripple are measured by `tools/cycle_post.py` from the raw file
+and ngspice's expanded listing. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS)
+at each instant, a MOS or diode of no known class is an error, and a raw file that ends before the
+deck's stop time fails. `vout_mean_v` is the mean furthest from 5.0 V over 1 us windows sliding in
+50 ns steps across the 4 us that end where EN falls. Power-down current adds a fixed 0.5 uA for the
+sequencer, because Verilator draws no current.
+
+## Running
+
+The project needs these tools on the machine: `signoff` (the sign-off command, which judges every
+figure against the specification), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, GNU make,
+Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`
+(spicelib is imported only by a test that records what it gets wrong).
+
+| command | what it does |
+|---|---|
+| `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
+| `make test` | the same set-up, then the measurement tests and the whole `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
+
+`.ci/run` installs the Debian packages it uses and calls `make test`. The last line of
+`signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`, which holds every row not met and every part not built
+yet, each with its reason.
+
+RUN_TIMES
+
+## Listed misses
+
+These test cases fail and stay in as expected failures, and they do not fail CI.
+
+| test | miss |
+|---|---|
+| `tests/test_measure.py::test_spicelib_reads_ngspice_axis` | spicelib 1.6.4 `get_axis()` refuses ngspice's transient axis of type `time` |
+| `tests/test_measure.py::test_spicelib_reads_bridge_currents` | spicelib 1.6.4 cannot read a raw file in which an XSPICE bridge repeats a current's name |
+
+Because of these, and because spicelib ran out of memory on a 280 MB cycle raw file, the
+measurement reads raw files with numpy.
+
+## Documents
+
+`doc/design_review.rst` holds the review findings with the rows that cover them, and `doc/notes/`
+one short note for each design failure met, with its cause and fix.
