@@ -27,11 +27,6 @@ cready ready 0 20f
 
 .tran 0.1n {t_stop}
 
-* wake-up from EN at half supply to VOUT first at 4.80 V
-.meas tran t_en_mid when v(en)={0.5*vdd} rise=1
-.meas tran t_reach when v(vout)=4.8 rise=1
-.meas tran t_wake_us param='(t_reach-t_en_mid)*1e6'
-
 * supply current in regulation and in settled power-down; the power-down figure adds the
 * sequencer's 0.5 uA leakage budget, because Verilator draws no current
 .meas tran idd_reg avg i(vsupply) from={t_reg} to={t_off}

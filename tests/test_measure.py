@@ -12,6 +12,7 @@ from fujel_measure import (  # noqa: E402
     MeasureError,
     deck_params,
     deck_stop_time,
+    first_crossing,
     furthest_mean,
     mean_between,
     peak_to_peak,
@@ -24,17 +25,20 @@ from fujel_measure import (  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def simulate(case, folder, stop=None):
-    """Run a case deck with the kit's models; return the deck text that the measurement is told of."""
+def simulate(case, folder, stop=None, models=True):
+    """Run a case deck, with the kit's models where it uses them; return the deck text that the measurement is told of."""
     text = (CASES / case).read_text()
     lines = text.rstrip().split("\n")
     if lines[-1].strip().lower() != ".end":
         raise AssertionError(f"{case} must end with .end")
     run_text = text if stop is None else text.replace(".tran 10n 5u", f".tran 10n {stop}")
-    models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    assert models.is_file(), f"no kit models at {models}"
     body = run_text.rstrip().split("\n")[:-1]
-    deck = [body[0], f".lib {models} tt", *body[1:],
+    library = []
+    if models:
+        path = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+        assert path.is_file(), f"no kit models at {path}"
+        library = [f".lib {path} tt"]
+    deck = [body[0], *library, *body[1:],
             ".control", "set num_threads=1", "run", "write case.raw", "listing e > case.lst", ".endc", ".end"]
     (folder / "case.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
@@ -179,6 +183,38 @@ def test_spicelib_reads_ngspice_axis(swing):
     RawRead(str(folder / "case.raw"), dialect="ngspice", verbose=False).get_axis()
 
 
+@pytest.fixture(scope="module")
+def bridge(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bridge")
+    deck = simulate("bridge_currents.cir", folder, models=False)
+    return folder, deck
+
+
+def test_numpy_reader_takes_repeated_bridge_currents(bridge):
+    folder, deck = bridge
+    waves = read_raw(folder / "case.raw", deck_stop_time(deck))
+    assert waves.voltage("yb").max() == pytest.approx(1.8, abs=1e-3)
+    assert waves.voltage("ya").min() == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: spicelib 1.6.4 cannot read a raw file in which an XSPICE bridge repeats a current's name")
+def test_spicelib_reads_bridge_currents(bridge):
+    from spicelib import RawRead
+
+    folder, _ = bridge
+    raw = RawRead(str(folder / "case.raw"), dialect="ngspice", verbose=False)
+    raw.get_trace("v(ya)").get_wave()
+
+
 def test_tools_present():
     for tool in ("ngspice",):
         assert shutil.which(tool), f"{tool} is not installed"
+
+
+def test_first_crossing_direction_and_absence():
+    time = np.linspace(0, 10, 1001)
+    wave = np.where(time < 5, time, 10 - time)
+    assert first_crossing(time, wave, 2.5) == pytest.approx(2.5, abs=1e-9)
+    assert first_crossing(time, wave, 2.5, after=3) is None
+    assert first_crossing(time, wave, 2.5, after=3, rising=False) == pytest.approx(7.5, abs=1e-9)
+    assert first_crossing(time, wave, 6.0) is None

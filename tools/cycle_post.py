@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, deck_params, deck_stop_time, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
+from fujel_measure import MeasureError, deck_params, deck_stop_time, first_crossing, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
 
 TARGET_V = 5.0
+WAKE_V = 4.80
 WINDOW_S = 1e-6
 STEP_S = 0.05e-6
 
@@ -27,15 +28,21 @@ def main():
         deck = (folder / arguments.deck).read_text()
         stop = deck_stop_time(deck)
         params = deck_params(deck)
-        for name in ("t_reg", "t_off"):
+        for name in ("vdd", "t_reg", "t_off"):
             if name not in params:
                 raise MeasureError(f"the deck sets no .param {name}")
         waves = read_raw(folder / arguments.raw, stop)
         devices = read_listing((folder / arguments.listing).read_text())
         worst = stress(devices, waves)
 
-        # regulation: windows slide over the skip periods that end where EN falls
+        # wake-up: EN at half supply to VOUT first at 4.80 V
         vout = waves.voltage("vout")
+        enable = first_crossing(waves.time, waves.voltage("en"), 0.5 * params["vdd"])
+        if enable is None:
+            raise MeasureError("EN never rises")
+        reach = first_crossing(waves.time, vout, WAKE_V, after=enable)
+
+        # regulation: windows slide over the skip periods that end where EN falls
         means = window_means(waves.time, vout, params["t_reg"], params["t_off"], WINDOW_S, STEP_S)
         start, mean = furthest_mean(means, TARGET_V)
         ripple = peak_to_peak(waves.time, vout, params["t_reg"], params["t_off"])
@@ -54,6 +61,10 @@ def main():
         elif name != "dnw_fwd_max_v":
             print(f"error: no device for {name}")
             return 1
+    if reach is None:
+        print(f"wake-up: VOUT never reached {WAKE_V} V, so t_wake_us is not printed")
+    else:
+        print(f"t_wake_us = {(reach - enable) * 1e6:.4f}")
     print(f"vout_mean_v = {mean:.4f}")
     print(f"worst mean window starts at {start * 1e6:.3f} us of {len(means)} windows")
     print(f"ripple_mv = {ripple * 1e3:.2f}")

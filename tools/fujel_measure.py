@@ -229,8 +229,9 @@ def stress(devices, waves):
             stack = np.vstack(volts)
             worst["v_lv_max_v"].take(stack.max(axis=0) - stack.min(axis=0), device.name, waves.time)
         elif device.kind == "dnw_diode":
+            # a junction that never conducts forward reads 0 V, not its reverse bias
             anode, cathode = volts
-            worst["dnw_fwd_max_v"].take(anode - cathode, device.name, waves.time)
+            worst["dnw_fwd_max_v"].take(np.maximum(anode - cathode, 0.0), device.name, waves.time)
     return worst
 
 
@@ -269,3 +270,18 @@ def peak_to_peak(time, values, low, high):
     grid = np.concatenate([[low], time[inside], [high]])
     wave = np.interp(grid, time, values)
     return float(wave.max() - wave.min())
+
+
+def first_crossing(time, values, level, after=None, rising=True):
+    """Time at which values first cross level in the given direction, after a given time; None if never."""
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    wave = values[start:] - level
+    if not rising:
+        wave = -wave
+    above = wave >= 0
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(crossings) == 0:
+        return None
+    index = crossings[0]
+    t0, t1, v0, v1 = time[start + index], time[start + index + 1], wave[index], wave[index + 1]
+    return float(t0 + (t1 - t0) * (-v0) / (v1 - v0))
