@@ -167,7 +167,7 @@ MOS_CLASSES = [
     (re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$"), "lv_mos"),
 ]
 DIODE_CLASSES = [
-    (re.compile(r"sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn)$"), "dnw_diode"),
+    (re.compile(r"sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn)(_noresistor)?$"), "dnw_diode"),
 ]
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*([md]\.\S+|[md]\S*)\s+(.*)$", re.I)
 
@@ -185,7 +185,9 @@ def read_listing(text):
             classes, count = MOS_CLASSES, 4
         else:
             classes, count = DIODE_CLASSES, 2
-        kind = next((kind for pattern, kind in classes if pattern.search(leaf)), None)
+        # a kit subcircuit names its device in the leaf, a plain element in its model after the nodes
+        model = rest[count].lower() if len(rest) > count else ""
+        kind = next((kind for pattern, kind in classes if pattern.search(leaf) or pattern.search(model)), None)
         if kind is None:
             raise MeasureError(f"device {name} ({leaf}) is of no known class")
         if len(rest) < count + 1:

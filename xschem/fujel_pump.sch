@@ -1,0 +1,435 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -280 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -300 -260 0 0 {name=p3 lab=p1}
+C {ipin.sym} -300 -240 0 0 {name=p4 lab=p2}
+C {ipin.sym} -300 -220 0 0 {name=p5 lab=b1}
+C {ipin.sym} -300 -200 0 0 {name=p6 lab=b2}
+C {iopin.sym} -300 -180 0 0 {name=p7 lab=VOUT}
+T {stage 0} 0 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mpass0 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=pw0}
+T {width sets the transfer loss} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 0 0 0 {name=Mbulka0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 160 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 0 0 0 {name=l6 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 160 30 0 0 {name=l7 sig_type=std_logic lab=pw0}
+C {lab_pin.sym} 160 0 0 0 {name=l8 sig_type=std_logic lab=pw0}
+T {well switch, minimum} 100 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 0 0 0 {name=Mbulkb0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 260 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=pw0}
+C {lab_pin.sym} 300 0 0 0 {name=l12 sig_type=std_logic lab=pw0}
+T {well switch, minimum} 240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Maux0 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 20 150 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 180 0 0 {name=l14 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 20 210 0 0 {name=l15 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 20 180 0 0 {name=l16 sig_type=std_logic lab=pa0}
+T {discharges the gate in one phase} -40 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 180 0 0 {name=Mauxa0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 160 150 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 180 0 0 {name=l18 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 160 210 0 0 {name=l19 sig_type=std_logic lab=pa0}
+C {lab_pin.sym} 160 180 0 0 {name=l20 sig_type=std_logic lab=pa0}
+T {well switch, minimum} 100 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 180 0 0 {name=Mauxb0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 300 150 0 0 {name=l21 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 260 180 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 210 0 0 {name=l23 sig_type=std_logic lab=pa0}
+C {lab_pin.sym} 300 180 0 0 {name=l24 sig_type=std_logic lab=pa0}
+T {well switch, minimum} 240 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 180 0 0 {name=Mpre0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 440 150 0 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 180 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 210 0 0 {name=l27 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 440 180 0 0 {name=l28 sig_type=std_logic lab=pa0}
+T {start-up only, minimum} 380 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 180 0 0 {name=Rbleed0 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 150 0 0 {name=l29 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 560 210 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 180 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 520 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=Caux0 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 330 0 0 {name=l32 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 0 390 0 0 {name=l33 sig_type=std_logic lab=b2}
+T {boost about 0.8 of the swing} -40 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=Cblnc0 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 330 0 0 {name=l34 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 140 390 0 0 {name=l35 sig_type=std_logic lab=p2}
+T {as Caux} 100 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 360 0 0 {name=Cmid0 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 330 0 0 {name=l36 sig_type=std_logic lab=pw0}
+C {lab_pin.sym} 280 390 0 0 {name=l37 sig_type=std_logic lab=VDD}
+T {keeps the well node stiff} 240 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=Cwell0 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=l38 sig_type=std_logic lab=pa0}
+C {lab_pin.sym} 420 390 0 0 {name=l39 sig_type=std_logic lab=VDD}
+T {keeps the well node stiff} 380 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 540 0 0 {name=Dpw0 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l40 sig_type=std_logic lab=pw0}
+C {lab_pin.sym} 0 510 0 0 {name=l41 sig_type=std_logic lab=VDD}
+T {main p-well} -40 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 140 540 0 0 {name=Dpa0 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
+C {lab_pin.sym} 140 570 0 0 {name=l42 sig_type=std_logic lab=pa0}
+C {lab_pin.sym} 140 510 0 0 {name=l43 sig_type=std_logic lab=VDD}
+T {aux p-well} 100 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 280 540 0 0 {name=Ddn0 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {lab_pin.sym} 280 570 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 510 0 0 {name=l45 sig_type=std_logic lab=VDD}
+T {deep n-well} 240 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 540 0 0 {name=Cp1 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 510 0 0 {name=l46 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=p1}
+T {3 pF pump capacitor} 380 585 0 0 0.2 0.2 {}
+C {capa.sym} 560 540 0 0 {name=Cw1 m=1 value=4f}
+C {lab_pin.sym} 560 510 0 0 {name=l48 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 560 570 0 0 {name=l49 sig_type=std_logic lab=VSS}
+T {wire load estimate} 520 585 0 0 0.2 0.2 {}
+T {stage 1} 700 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass1 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 720 -30 0 0 {name=l50 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 680 0 0 0 {name=l51 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 720 30 0 0 {name=l52 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 0 0 0 {name=l53 sig_type=std_logic lab=pw1}
+T {width sets the transfer loss} 660 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=Mbulka1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 860 -30 0 0 {name=l54 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 820 0 0 0 {name=l55 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 860 30 0 0 {name=l56 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 860 0 0 0 {name=l57 sig_type=std_logic lab=pw1}
+T {well switch, minimum} 800 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 0 0 0 {name=Mbulkb1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1000 -30 0 0 {name=l58 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 960 0 0 0 {name=l59 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1000 30 0 0 {name=l60 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 1000 0 0 0 {name=l61 sig_type=std_logic lab=pw1}
+T {well switch, minimum} 940 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=Maux1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 720 150 0 0 {name=l62 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 680 180 0 0 {name=l63 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 210 0 0 {name=l64 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 720 180 0 0 {name=l65 sig_type=std_logic lab=pa1}
+T {discharges the gate in one phase} 660 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 180 0 0 {name=Mauxa1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 860 150 0 0 {name=l66 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 820 180 0 0 {name=l67 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 860 210 0 0 {name=l68 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 860 180 0 0 {name=l69 sig_type=std_logic lab=pa1}
+T {well switch, minimum} 800 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 180 0 0 {name=Mauxb1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1000 150 0 0 {name=l70 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 960 180 0 0 {name=l71 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1000 210 0 0 {name=l72 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 1000 180 0 0 {name=l73 sig_type=std_logic lab=pa1}
+T {well switch, minimum} 940 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 180 0 0 {name=Mpre1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1140 150 0 0 {name=l74 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1100 180 0 0 {name=l75 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1140 210 0 0 {name=l76 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1140 180 0 0 {name=l77 sig_type=std_logic lab=pa1}
+T {start-up only, minimum} 1080 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 180 0 0 {name=Rbleed1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 150 0 0 {name=l78 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1260 210 0 0 {name=l79 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1240 180 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 1220 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=Caux1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 330 0 0 {name=l81 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 700 390 0 0 {name=l82 sig_type=std_logic lab=b1}
+T {boost about 0.8 of the swing} 660 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 360 0 0 {name=Cblnc1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 330 0 0 {name=l83 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 840 390 0 0 {name=l84 sig_type=std_logic lab=p1}
+T {as Caux} 800 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 360 0 0 {name=Cmid1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 330 0 0 {name=l85 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 980 390 0 0 {name=l86 sig_type=std_logic lab=n1}
+T {keeps the well node stiff} 940 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 360 0 0 {name=Cwell1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 330 0 0 {name=l87 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 1120 390 0 0 {name=l88 sig_type=std_logic lab=n1}
+T {keeps the well node stiff} 1080 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 700 540 0 0 {name=Dpw1 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
+C {lab_pin.sym} 700 570 0 0 {name=l89 sig_type=std_logic lab=pw1}
+C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=n1}
+T {main p-well} 660 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 840 540 0 0 {name=Dpa1 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
+C {lab_pin.sym} 840 570 0 0 {name=l91 sig_type=std_logic lab=pa1}
+C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=n1}
+T {aux p-well} 800 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {lab_pin.sym} 980 570 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=n1}
+T {deep n-well} 940 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 540 0 0 {name=Cp2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 510 0 0 {name=l95 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1120 570 0 0 {name=l96 sig_type=std_logic lab=p2}
+T {3 pF pump capacitor} 1080 585 0 0 0.2 0.2 {}
+C {capa.sym} 1260 540 0 0 {name=Cw2 m=1 value=4f}
+C {lab_pin.sym} 1260 510 0 0 {name=l97 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1260 570 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1220 585 0 0 0.2 0.2 {}
+T {stage 2} 1400 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=Mpass2 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1420 -30 0 0 {name=l99 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1380 0 0 0 {name=l100 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1420 30 0 0 {name=l101 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1420 0 0 0 {name=l102 sig_type=std_logic lab=pw2}
+T {width sets the transfer loss} 1360 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 0 0 0 {name=Mbulka2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1560 -30 0 0 {name=l103 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1520 0 0 0 {name=l104 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1560 30 0 0 {name=l105 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1560 0 0 0 {name=l106 sig_type=std_logic lab=pw2}
+T {well switch, minimum} 1500 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=Mbulkb2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1700 -30 0 0 {name=l107 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1660 0 0 0 {name=l108 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1700 30 0 0 {name=l109 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1700 0 0 0 {name=l110 sig_type=std_logic lab=pw2}
+T {well switch, minimum} 1640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 180 0 0 {name=Maux2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1420 150 0 0 {name=l111 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1380 180 0 0 {name=l112 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1420 210 0 0 {name=l113 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1420 180 0 0 {name=l114 sig_type=std_logic lab=pa2}
+T {discharges the gate in one phase} 1360 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 180 0 0 {name=Mauxa2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1560 150 0 0 {name=l115 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1520 180 0 0 {name=l116 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1560 210 0 0 {name=l117 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 1560 180 0 0 {name=l118 sig_type=std_logic lab=pa2}
+T {well switch, minimum} 1500 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 180 0 0 {name=Mauxb2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1700 150 0 0 {name=l119 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1660 180 0 0 {name=l120 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1700 210 0 0 {name=l121 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 1700 180 0 0 {name=l122 sig_type=std_logic lab=pa2}
+T {well switch, minimum} 1640 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 180 0 0 {name=Mpre2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 1840 150 0 0 {name=l123 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1800 180 0 0 {name=l124 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1840 210 0 0 {name=l125 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1840 180 0 0 {name=l126 sig_type=std_logic lab=pa2}
+T {start-up only, minimum} 1780 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1960 180 0 0 {name=Rbleed2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1960 150 0 0 {name=l127 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1960 210 0 0 {name=l128 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1940 180 0 0 {name=l129 sig_type=std_logic lab=VSS}
+T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 1920 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 0 {name=Caux2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 330 0 0 {name=l130 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1400 390 0 0 {name=l131 sig_type=std_logic lab=b2}
+T {boost about 0.8 of the swing} 1360 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=Cblnc2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 330 0 0 {name=l132 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1540 390 0 0 {name=l133 sig_type=std_logic lab=p2}
+T {as Caux} 1500 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 360 0 0 {name=Cmid2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 330 0 0 {name=l134 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1680 390 0 0 {name=l135 sig_type=std_logic lab=n2}
+T {keeps the well node stiff} 1640 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 360 0 0 {name=Cwell2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 330 0 0 {name=l136 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 1820 390 0 0 {name=l137 sig_type=std_logic lab=n2}
+T {keeps the well node stiff} 1780 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1400 540 0 0 {name=Dpw2 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l138 sig_type=std_logic lab=pw2}
+C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=n2}
+T {main p-well} 1360 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1540 540 0 0 {name=Dpa2 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
+C {lab_pin.sym} 1540 570 0 0 {name=l140 sig_type=std_logic lab=pa2}
+C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=n2}
+T {aux p-well} 1500 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=n2}
+T {deep n-well} 1640 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 540 0 0 {name=Cp3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 510 0 0 {name=l144 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1820 570 0 0 {name=l145 sig_type=std_logic lab=p1}
+T {3 pF pump capacitor} 1780 585 0 0 0.2 0.2 {}
+C {capa.sym} 1960 540 0 0 {name=Cw3 m=1 value=4f}
+C {lab_pin.sym} 1960 510 0 0 {name=l146 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1960 570 0 0 {name=l147 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1920 585 0 0 0.2 0.2 {}
+T {stage 3} 2100 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mpass3 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2120 -30 0 0 {name=l148 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2080 0 0 0 {name=l149 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2120 30 0 0 {name=l150 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2120 0 0 0 {name=l151 sig_type=std_logic lab=pw3}
+T {width sets the transfer loss} 2060 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 0 0 0 {name=Mbulka3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2260 -30 0 0 {name=l152 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2220 0 0 0 {name=l153 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2260 30 0 0 {name=l154 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} 2260 0 0 0 {name=l155 sig_type=std_logic lab=pw3}
+T {well switch, minimum} 2200 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 0 0 0 {name=Mbulkb3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2400 -30 0 0 {name=l156 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2360 0 0 0 {name=l157 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2400 30 0 0 {name=l158 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} 2400 0 0 0 {name=l159 sig_type=std_logic lab=pw3}
+T {well switch, minimum} 2340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 180 0 0 {name=Maux3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2120 150 0 0 {name=l160 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2080 180 0 0 {name=l161 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2120 210 0 0 {name=l162 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2120 180 0 0 {name=l163 sig_type=std_logic lab=pa3}
+T {discharges the gate in one phase} 2060 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 180 0 0 {name=Mauxa3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2260 150 0 0 {name=l164 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2220 180 0 0 {name=l165 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2260 210 0 0 {name=l166 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 2260 180 0 0 {name=l167 sig_type=std_logic lab=pa3}
+T {well switch, minimum} 2200 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 180 0 0 {name=Mauxb3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2400 150 0 0 {name=l168 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2360 180 0 0 {name=l169 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2400 210 0 0 {name=l170 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 2400 180 0 0 {name=l171 sig_type=std_logic lab=pa3}
+T {well switch, minimum} 2340 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2520 180 0 0 {name=Mpre3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2540 150 0 0 {name=l172 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2500 180 0 0 {name=l173 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2540 210 0 0 {name=l174 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2540 180 0 0 {name=l175 sig_type=std_logic lab=pa3}
+T {start-up only, minimum} 2480 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2660 180 0 0 {name=Rbleed3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2660 150 0 0 {name=l176 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2640 180 0 0 {name=l178 sig_type=std_logic lab=VSS}
+T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 2620 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
+T {boost about 0.8 of the swing} 2060 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cblnc3 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2240 330 0 0 {name=l181 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2240 390 0 0 {name=l182 sig_type=std_logic lab=p1}
+T {as Caux} 2200 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 360 0 0 {name=Cmid3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2380 330 0 0 {name=l183 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} 2380 390 0 0 {name=l184 sig_type=std_logic lab=n3}
+T {keeps the well node stiff} 2340 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 360 0 0 {name=Cwell3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2520 330 0 0 {name=l185 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 2520 390 0 0 {name=l186 sig_type=std_logic lab=n3}
+T {keeps the well node stiff} 2480 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2100 540 0 0 {name=Dpw3 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=l187 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=n3}
+T {main p-well} 2060 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2240 540 0 0 {name=Dpa3 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
+C {lab_pin.sym} 2240 570 0 0 {name=l189 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=n3}
+T {aux p-well} 2200 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {lab_pin.sym} 2380 570 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=n3}
+T {deep n-well} 2340 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 540 0 0 {name=Cp4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2520 510 0 0 {name=l193 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2520 570 0 0 {name=l194 sig_type=std_logic lab=p2}
+T {3 pF pump capacitor} 2480 585 0 0 0.2 0.2 {}
+C {capa.sym} 2660 540 0 0 {name=Cw4 m=1 value=4f}
+C {lab_pin.sym} 2660 510 0 0 {name=l195 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2660 570 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2620 585 0 0 0.2 0.2 {}
+T {output switch} 2800 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=Mpass4 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2820 -30 0 0 {name=l197 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2780 0 0 0 {name=l198 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2820 30 0 0 {name=l199 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2820 0 0 0 {name=l200 sig_type=std_logic lab=pw4}
+T {width sets the transfer loss} 2760 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 0 0 0 {name=Mbulka4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2960 -30 0 0 {name=l201 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2920 0 0 0 {name=l202 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2960 30 0 0 {name=l203 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 2960 0 0 0 {name=l204 sig_type=std_logic lab=pw4}
+T {well switch, minimum} 2900 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 0 0 0 {name=Mbulkb4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 3100 -30 0 0 {name=l205 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3060 0 0 0 {name=l206 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3100 30 0 0 {name=l207 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 3100 0 0 0 {name=l208 sig_type=std_logic lab=pw4}
+T {well switch, minimum} 3040 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 180 0 0 {name=Maux4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2820 150 0 0 {name=l209 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2780 180 0 0 {name=l210 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2820 210 0 0 {name=l211 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2820 180 0 0 {name=l212 sig_type=std_logic lab=pa4}
+T {discharges the gate in one phase} 2760 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 180 0 0 {name=Mauxa4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2960 150 0 0 {name=l213 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2920 180 0 0 {name=l214 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2960 210 0 0 {name=l215 sig_type=std_logic lab=pa4}
+C {lab_pin.sym} 2960 180 0 0 {name=l216 sig_type=std_logic lab=pa4}
+T {well switch, minimum} 2900 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 180 0 0 {name=Mauxb4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 3100 150 0 0 {name=l217 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3100 210 0 0 {name=l219 sig_type=std_logic lab=pa4}
+C {lab_pin.sym} 3100 180 0 0 {name=l220 sig_type=std_logic lab=pa4}
+T {well switch, minimum} 3040 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3220 180 0 0 {name=Mpre4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 3240 150 0 0 {name=l221 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3200 180 0 0 {name=l222 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3240 210 0 0 {name=l223 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 3240 180 0 0 {name=l224 sig_type=std_logic lab=pa4}
+T {start-up only, minimum} 3180 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3360 180 0 0 {name=Rbleed4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
+T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 3320 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}
+T {boost about 0.8 of the swing} 2760 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 360 0 0 {name=Cblnc4 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2940 330 0 0 {name=l230 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2940 390 0 0 {name=l231 sig_type=std_logic lab=p2}
+T {as Caux} 2900 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 360 0 0 {name=Cmid4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3080 330 0 0 {name=l232 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=n4}
+T {keeps the well node stiff} 3040 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 360 0 0 {name=Cwell4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 0 {name=l234 sig_type=std_logic lab=pa4}
+C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=n4}
+T {keeps the well node stiff} 3180 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2800 540 0 0 {name=Dpw4 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 0 {name=l236 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=n4}
+T {main p-well} 2760 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2940 540 0 0 {name=Dpa4 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
+C {lab_pin.sym} 2940 570 0 0 {name=l238 sig_type=std_logic lab=pa4}
+C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=n4}
+T {aux p-well} 2900 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {lab_pin.sym} 3080 570 0 0 {name=l240 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=n4}
+T {deep n-well} 3040 585 0 0 0.2 0.2 {}
+C {capa.sym} 3360 540 0 0 {name=Cw5 m=1 value=4f}
+C {lab_pin.sym} 3360 510 0 0 {name=l242 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3360 570 0 0 {name=l243 sig_type=std_logic lab=VSS}
+T {wire load estimate} 3320 585 0 0 0.2 0.2 {}
+T {every deep n-well is tied to the input node of its own stage. Both p-wells of the stage} 0 700 0 0 0.2 0.2 {}
+T {are switched to the lower of two nodes that include the input node, so they never rise above it.} 0 725 0 0 0.2 0.2 {}
+T {VOUT never ties a deep n-well, because VOUT is discharged first at power-down.} 0 750 0 0 0.2 0.2 {}
+T {Cmid and Cwell give every p-well a low impedance to its deep n-well node. The kit pw2dn model} 0 785 0 0 0.2 0.2 {}
+T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 810 0 0 0.2 0.2 {}
+T {junction loses its equation to rounding and stops the simulation.} 0 835 0 0 0.2 0.2 {}
