@@ -52,9 +52,8 @@ cycle: setup netlists seq
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
 test: setup netlists seq
 	python3 -m pytest -q tests
-	signoff run signoff/fujel.toml
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; signoff run signoff/fujel.toml || status=$$?; \
+	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # schematics are typed out by short scripts; this rewrites them after a script changes
 schematics:

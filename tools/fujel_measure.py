@@ -167,7 +167,7 @@ MOS_CLASSES = [
     (re.compile(r"sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$"), "lv_mos"),
 ]
 DIODE_CLASSES = [
-    (re.compile(r"sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn)(_noresistor)?$"), "dnw_diode"),
+    (re.compile(r"sky130_fd_pr__model__parasitic__diode_(pw2dn|ps2dn)(_noresistor|_ngspice)?$"), "dnw_diode"),
 ]
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*([md]\.\S+|[md]\S*)\s+(.*)$", re.I)
 

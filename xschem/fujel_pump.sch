@@ -83,7 +83,7 @@ C {sky130_fd_pr/diode.sym} 140 540 0 0 {name=Dpa0 model=model__parasitic__diode_
 C {lab_pin.sym} 140 570 0 0 {name=l42 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 140 510 0 0 {name=l43 sig_type=std_logic lab=VDD}
 T {aux p-well} 100 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 280 540 0 0 {name=Ddn0 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 280 540 0 0 {name=Ddn0 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 510 0 0 {name=l45 sig_type=std_logic lab=VDD}
 T {deep n-well} 240 585 0 0 0.2 0.2 {}
@@ -167,7 +167,7 @@ C {sky130_fd_pr/diode.sym} 840 540 0 0 {name=Dpa1 model=model__parasitic__diode_
 C {lab_pin.sym} 840 570 0 0 {name=l91 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=n1}
 T {aux p-well} 800 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=n1}
 T {deep n-well} 940 585 0 0 0.2 0.2 {}
@@ -251,7 +251,7 @@ C {sky130_fd_pr/diode.sym} 1540 540 0 0 {name=Dpa2 model=model__parasitic__diode
 C {lab_pin.sym} 1540 570 0 0 {name=l140 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=n2}
 T {aux p-well} 1500 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=n2}
 T {deep n-well} 1640 585 0 0 0.2 0.2 {}
@@ -335,7 +335,7 @@ C {sky130_fd_pr/diode.sym} 2240 540 0 0 {name=Dpa3 model=model__parasitic__diode
 C {lab_pin.sym} 2240 570 0 0 {name=l189 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=n3}
 T {aux p-well} 2200 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 2380 570 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=n3}
 T {deep n-well} 2340 585 0 0 0.2 0.2 {}
@@ -419,7 +419,7 @@ C {sky130_fd_pr/diode.sym} 2940 540 0 0 {name=Dpa4 model=model__parasitic__diode
 C {lab_pin.sym} 2940 570 0 0 {name=l238 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=n4}
 T {aux p-well} 2900 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn area=354 perim=76 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 3080 570 0 0 {name=l240 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=n4}
 T {deep n-well} 3040 585 0 0 0.2 0.2 {}

@@ -116,7 +116,7 @@ for k in range(5):
 
     diode(f'Dpw{k}', x, 540, well, a, 'model__parasitic__diode_pw2dn_noresistor', pw_area, pw_perim, 'main p-well')
     diode(f'Dpa{k}', x + 140, 540, aux_well, a, 'model__parasitic__diode_pw2dn_noresistor', pa_area, pa_perim, 'aux p-well')
-    diode(f'Ddn{k}', x + 280, 540, 'VSS', a, 'model__parasitic__diode_ps2dn', dn_area, dn_perim, 'deep n-well')
+    diode(f'Ddn{k}', x + 280, 540, 'VSS', a, 'model__parasitic__diode_ps2dn_ngspice', dn_area, dn_perim, 'deep n-well')
     if k < 4:
         mim(f'Cp{k + 1}', x + 420, 540, b, 'p1' if k % 2 == 0 else 'p2', size['cp'], '3 pF pump capacitor')
     wire_cap(f'Cw{k + 1}', x + 560, 540, b)
