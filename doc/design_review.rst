@@ -23,7 +23,7 @@ First review
        still 1.5 V at 2 us (ff) and vfb floats to about 3 V when the divider opens (ss).
      - high
      - ``fujel_dis`` is sized by its saturation current (189 uA at ss, -40 C, 1.62 V against the
-       60 uA needed). The divider stays connected for 100 cycles.
+       60 uA needed, divdis bench on the schematic). The divider stays connected for 100 cycles.
      - ``pd_discharge`` (cycle, ff), ``pd_discharge_all`` (cycle, every corner), ``stress_lv``
        (cycle, every corner)
    * - R2
@@ -31,8 +31,8 @@ First review
        so the window and the ripple fail at ff.
      - high
      - ``above`` stops CLK at the clock generator's input latch, which is transparent while CLK is
-       low, so at most one transfer follows a trip. The comparator decides in 5 to 10 ns at
-       20 mV overdrive.
+       low, so at most one transfer follows a trip. The comparator decides in 5 to 9 ns at
+       20 mV overdrive (comp bench, schematic, every corner).
      - ``reg_window``, ``reg_window_mismatch``, ``ripple_stretch`` (cycle); ``phase_one_transfer``
        (clkphase); ``comp_decision`` and ``comp_decision_fall`` (comp)
    * - R3
@@ -62,7 +62,8 @@ First review
      - The pump clock is enabled only after the settle count, and is gated by ``above`` from its
        first pulse.
      - The cycle bench's 0.2 us EN pulse and one-period RST_N pulse, with every stress row over the
-       whole run
+       whole run. A short power-down discharges VOUT by several volts before wake-up restarts, so
+       the regulation windows lie 4.5 us after the RST_N pulse.
    * - R7
      - A well-formed raw file that ends early reads low maxima and passes.
      - medium
