@@ -117,7 +117,8 @@ One cycle run takes about 4.5 minutes at tt on one core by itself (`make cycle`,
 4 min 40 s in this revision's runs), and 8 to 9 minutes while eight run side by side. The whole
 `signoff run` took 26.5 minutes on 8 cores: 25.5 minutes for the rows, of which about 20 are spent
 on 17 cycle runs and one mismatch sample that does not finish within its 20-minute limit, and one
-minute for the planted fault. CI_TIME
+minute for the planted fault. The whole `.ci/run` on a clean clone with an empty HOME took
+25.6 minutes on 8 cores and ended SIGNOFF OPEN.
 
 ## Listed misses
 
