@@ -57,7 +57,7 @@ open are listed in `signoff/pending` with their reasons.
 | model_wake, seq_bench, seq_reset, seq_route, seq slacks | | | | | open, not built |
 
 The planted fault `tests/faults/clkgen_rest_high.patch` (a phase-2 NOR latch that loses its stop
-input) must turn phase_rest_low into a miss at every corner.
+input) turns phase_rest_low into a miss, and the faults check of the same run passed.
 
 ## Blocks
 
