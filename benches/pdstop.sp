@@ -26,7 +26,6 @@ cready ready 0 20f
 .tran 0.1n {t_stop}
 
 .meas tran vout_off find v(vout) at={t_off}
-.meas tran vout_off_v param='vout_off'
 .meas tran vout_pd find v(vout) at={t_off+0.5*t_edge+2u}
 .meas tran vout_pd_mv param='abs(vout_pd)*1e3'
 

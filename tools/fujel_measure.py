@@ -249,12 +249,17 @@ def window_means(time, values, start, end, width, step):
     return means
 
 
-def mean_between(time, values, low, high):
+def _window(time, values, low, high):
+    """The samples strictly inside a window with both ends interpolated onto it."""
     if low < time[0] or high > time[-1] or high <= low:
         raise MeasureError(f"window {low:g} to {high:g} s lies outside the run")
     inside = (time > low) & (time < high)
     grid = np.concatenate([[low], time[inside], [high]])
-    wave = np.interp(grid, time, values)
+    return grid, np.interp(grid, time, values)
+
+
+def mean_between(time, values, low, high):
+    grid, wave = _window(time, values, low, high)
     return float(np.trapezoid(wave, grid) / (high - low))
 
 
@@ -266,11 +271,7 @@ def furthest_mean(means, target):
 
 
 def peak_to_peak(time, values, low, high):
-    if low < time[0] or high > time[-1] or high <= low:
-        raise MeasureError(f"window {low:g} to {high:g} s lies outside the run")
-    inside = (time >= low) & (time <= high)
-    grid = np.concatenate([[low], time[inside], [high]])
-    wave = np.interp(grid, time, values)
+    _, wave = _window(time, values, low, high)
     return float(wave.max() - wave.min())
 
 
