@@ -7,7 +7,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq cycle test schematics clean
+.PHONY: all setup netlists seq cycle test clean
 
 all: netlists seq
 
@@ -54,7 +54,3 @@ test: setup netlists seq
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/fujel.toml || status=$$?; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
-
-# schematics are typed out by short scripts; this rewrites them after a script changes
-schematics:
-	for block in $(CELLS); do python3 xschem/scripts/$$block.py xschem/$$block.sch; done

@@ -71,8 +71,7 @@ input) turns phase_rest_low into a miss, and the faults check of the same run pa
 | fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
 | fujel_seq | `rtl/fujel_seq.sv` | EN and RST_N synchronisers, asynchronous power-down, settle count, divider hold count, READY |
 
-The schematics are typed out by the scripts in `xschem/scripts/` (`make schematics`), and a test
-checks that each committed schematic is its script's output. The sequencer runs in ngspice through
+The schematics are the sources, edited in xschem or as text. The sequencer runs in ngspice through
 d_cosim, compiled by Verilator from `rtl/fujel_seq.sv` behind `rtl/fujel_seq_cosim.v`, which gives
 d_cosim one input vector and one output vector. Its pins pass sky130_fd_sc_hd cells at transistor
 level, and its clock passes a sky130_fd_sc_hd__dlclkp_1 enabled by RST_N and (EN or busy).
