@@ -16,20 +16,23 @@ ren ens clk_en 1k
 vabove aboves 0 pwl(0 0 267n 0 267.2n {vdd} 473n {vdd} 473.2n 0)
 rabove aboves above 1k
 
-* pump load stand-in
+* pump load stand-in: two 3 pF pump capacitors, Cblnc and strays on each main phase,
+* two boost capacitors and their gates on each boost phase
 vsp1 p1o p1 0
 vsp2 p2o p2 0
 vsb1 b1o b1 0
 vsb2 b2o b2 0
-xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=55.08 l=55.08
-xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=55.08 l=55.08
-xcb1 b1 0 sky130_fd_pr__cap_mim_m3_1 w=15.97 l=15.97
-xcb2 b2 0 sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6
+xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=56.86 l=56.86
+xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=56.86 l=56.86
+xcb1 b1 0 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+xcb2 b2 0 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
 
 .control
 save v(vdd) v(p1) v(p2) v(b1) v(b2) v(above) i(vvdd) i(vsp1) i(vsp2) i(vsb1) i(vsb2)
 tran 20p 2300n
 let vh = v(vdd)[0] / 2
+let v90 = v(vdd)[0] * 0.9
+let v10 = v(vdd)[0] * 0.1
 
 * trip time of above
 let ta = -1
@@ -37,40 +40,156 @@ let tafall = -1
 meas tran ta when v(above)=$&vh rise=1
 meas tran tafall when v(above)=$&vh fall=1
 
-* pulse timing, both orders, with every search bounded by the last edge that exists
-let hi1 = v(p1) gt vh
-let hi2 = v(p2) gt vh
-let npt = length(hi1)
-let d1 = hi1[1,npt-1] - hi1[0,npt-2]
-let d2 = hi2[1,npt-1] - hi2[0,npt-2]
-let n1 = mean(d1 gt 0) * (npt - 1)
-let n2 = mean(d2 gt 0) * (npt - 1)
-let lr1 = 0
-let lr2 = 0
+* edge counts at the 90% points of the main phases and the 10% points of the boosts
+let npt = length(v(p1))
+let hi1 = v(p1) gt v90
+let hi2 = v(p2) gt v90
+let on1 = v(b1) gt v10
+let on2 = v(b2) gt v10
+let e1 = hi1[1,npt-1] - hi1[0,npt-2]
+let e2 = hi2[1,npt-1] - hi2[0,npt-2]
+let eb1 = on1[1,npt-1] - on1[0,npt-2]
+let eb2 = on2[1,npt-1] - on2[0,npt-2]
+let n1 = mean(e1 gt 0) * (npt - 1)
+let n2 = mean(e2 gt 0) * (npt - 1)
+let nb1 = mean(eb1 gt 0) * (npt - 1)
+let nb2 = mean(eb2 gt 0) * (npt - 1)
+
+* last edges, so that every search below is bounded by an edge that exists
 let lf1 = 0
 let lf2 = 0
-let lrb1 = 0
-let lrb2 = 0
+let lr1 = 0
+let lr2 = 0
+let lf1l = 0
+let lf2l = 0
+let lr1l = 0
+let lr2l = 0
 let lfb1 = 0
 let lfb2 = 0
 if n1 > 0
-  meas tran lr1 when v(p1)=$&vh rise=last
-  meas tran lf1 when v(p1)=$&vh fall=last
-  meas tran lrb1 when v(b1)=$&vh rise=last
-  meas tran lfb1 when v(b1)=$&vh fall=last
+  meas tran lf1 when v(p1)=$&v90 fall=last
+  meas tran lf1l when v(p1)=$&v10 fall=last
+  meas tran lr1l when v(p1)=$&v10 rise=last
+  meas tran lr1 when v(p1)=$&vh fall=last
 end
 if n2 > 0
-  meas tran lr2 when v(p2)=$&vh rise=last
-  meas tran lf2 when v(p2)=$&vh fall=last
-  meas tran lrb2 when v(b2)=$&vh rise=last
-  meas tran lfb2 when v(b2)=$&vh fall=last
+  meas tran lf2 when v(p2)=$&v90 fall=last
+  meas tran lf2l when v(p2)=$&v10 fall=last
+  meas tran lr2l when v(p2)=$&v10 rise=last
+  meas tran lr2 when v(p2)=$&vh fall=last
+end
+if nb1 > 0
+  meas tran lfb1 when v(b1)=$&v10 fall=last
+end
+if nb2 > 0
+  meas tran lfb2 when v(b2)=$&v10 fall=last
 end
 
-let gap = 1
+* overlap at each swap: the rising phase above 90% against the falling one below 90%;
+* a fall more than 10 ns from the rise is a start or a stop, not a swap
+let ov = 1
+let nswap = 0
+let k = 1
+while k <= n1
+  meas tran tr when v(p1)=$&v90 rise=$&k
+  let t0 = tr - 10n
+  if t0 < lf2
+    meas tran tf when v(p2)=$&v90 fall=1 td=$&t0
+    if tf < tr + 10n
+      let ov = min(ov, tf - tr)
+      let nswap = nswap + 1
+    end
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= n2
+  meas tran tr when v(p2)=$&v90 rise=$&k
+  let t0 = tr - 10n
+  if t0 < lf1
+    meas tran tf when v(p1)=$&v90 fall=1 td=$&t0
+    if tf < tr + 10n
+      let ov = min(ov, tf - tr)
+      let nswap = nswap + 1
+    end
+  end
+  let k = k + 1
+end
+
+* boost margins at 10% points: b1 rises after p2 has fallen and falls before p2 rises,
+* and it falls before p1 falls to half (b2 likewise against p1 and p2)
 let mb = 1
-let w1 = 1
-let w2 = 1
-let ngap = 0
+let nwin = 0
+let k = 1
+while k <= nb1
+  meas tran tbr when v(b1)=$&v10 rise=$&k
+  if tbr < lfb1
+    meas tran tbf when v(b1)=$&v10 fall=1 td=$&tbr
+    meas tran vown find v(p1) at=$&tbr
+    meas tran voth find v(p2) at=$&tbr
+    if vown < vh
+      let mb = -1
+    end
+    if voth > v10
+      let mb = -1
+    end
+    let t0 = tbr - 20n
+    if t0 < lf2l
+      meas tran tpf when v(p2)=$&v10 fall=1 td=$&t0
+      if tpf < tbr + 20n
+        let mb = min(mb, tbr - tpf)
+      end
+    end
+    if tbr < lr2l
+      meas tran tpr when v(p2)=$&v10 rise=1 td=$&tbr
+      if tpr < tbf + 20n
+        let mb = min(mb, tpr - tbf)
+      end
+    end
+    if tbr < lr1
+      meas tran tof when v(p1)=$&vh fall=1 td=$&tbr
+      let mb = min(mb, tof - tbf)
+    end
+    let nwin = nwin + 1
+  end
+  let k = k + 1
+end
+let k = 1
+while k <= nb2
+  meas tran tbr when v(b2)=$&v10 rise=$&k
+  if tbr < lfb2
+    meas tran tbf when v(b2)=$&v10 fall=1 td=$&tbr
+    meas tran vown find v(p2) at=$&tbr
+    meas tran voth find v(p1) at=$&tbr
+    if vown < vh
+      let mb = -1
+    end
+    if voth > v10
+      let mb = -1
+    end
+    let t0 = tbr - 20n
+    if t0 < lf1l
+      meas tran tpf when v(p1)=$&v10 fall=1 td=$&t0
+      if tpf < tbr + 20n
+        let mb = min(mb, tbr - tpf)
+      end
+    end
+    if tbr < lr1l
+      meas tran tpr when v(p1)=$&v10 rise=1 td=$&tbr
+      if tpr < tbf + 20n
+        let mb = min(mb, tpr - tbf)
+      end
+    end
+    if tbr < lr2
+      meas tran tof when v(p2)=$&vh fall=1 td=$&tbr
+      let mb = min(mb, tof - tbf)
+    end
+    let nwin = nwin + 1
+  end
+  let k = k + 1
+end
+
+* p1 pulses that start between the trip and the release of above
 let nafter = 0
 let k = 1
 while k <= n1
@@ -78,45 +197,6 @@ while k <= n1
   if tr > ta
     if tr < tafall
       let nafter = nafter + 1
-    end
-  end
-  if tr < lf1
-    meas tran tf when v(p1)=$&vh fall=1 td=$&tr
-    let w1 = min(w1, tf - tr)
-    if tr < lr2
-      meas tran to when v(p2)=$&vh rise=1 td=$&tr
-      let gap = min(gap, to - tf)
-      let ngap = ngap + 1
-    end
-    if tr < lrb1
-      meas tran tbr when v(b1)=$&vh rise=1 td=$&tr
-      if tbr < lfb1
-        meas tran tbf when v(b1)=$&vh fall=1 td=$&tbr
-        let mb = min(mb, tbr - tr)
-        let mb = min(mb, tf - tbf)
-      end
-    end
-  end
-  let k = k + 1
-end
-let k = 1
-while k <= n2
-  meas tran tr when v(p2)=$&vh rise=$&k
-  if tr < lf2
-    meas tran tf when v(p2)=$&vh fall=1 td=$&tr
-    let w2 = min(w2, tf - tr)
-    if tr < lr1
-      meas tran to when v(p1)=$&vh rise=1 td=$&tr
-      let gap = min(gap, to - tf)
-      let ngap = ngap + 1
-    end
-    if tr < lrb2
-      meas tran tbr when v(b2)=$&vh rise=1 td=$&tr
-      if tbr < lfb2
-        meas tran tbf when v(b2)=$&vh fall=1 td=$&tbr
-        let mb = min(mb, tbr - tr)
-        let mb = min(mb, tf - tbf)
-      end
     end
   end
   let k = k + 1
@@ -155,21 +235,13 @@ meas tran irun avg i(vvdd) from=580n to=900n
 meas tran iout avg iload from=580n to=900n
 meas tran istop avg i(vvdd) from=1900n to=2300n
 
-if ngap > 10
-  let fig = gap * 1e9
-  echo "nonoverlap_ns = $&fig"
+if nswap > 20
+  let fig = ov * 1e9
+  echo "overlap_ns = $&fig"
 end
-if mb < 1
+if nwin > 20
   let fig = mb * 1e9
   echo "boost_margin_ns = $&fig"
-end
-if w1 < 1
-  let fig = w1 * 1e9
-  echo "p1_width_ns = $&fig"
-end
-if w2 < 1
-  let fig = w2 * 1e9
-  echo "p2_width_ns = $&fig"
 end
 if nrest = 12
   echo "rest_max_v = $&rest"
