@@ -83,7 +83,7 @@ level, and its clock passes a sky130_fd_sc_hd__dlclkp_1 enabled by RST_N and (EN
 | cycle | whole macro, settled power-down, EN rises, regulation, a 0.2 us EN low pulse, a one-period RST_N pulse, regulation, EN falls, power-down held | t_wake_us, vout_mean_v, ripple_mv, idd_reg_ua, vout_pd_mv, idd_pd_ua, stress maxima, dnw_fwd_max_v |
 | pdstop | whole macro, CLK stops as EN falls | vout_pd_mv, idd_pd_ua |
 | iopen | clock generator, pump, divider on and discharge switch off, VOUT held at 5.0 V | iout_ua |
-| clkphase | clock generator on the pump's load, gated and stopped clocks | nonoverlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip |
+| clkphase | clock generator on the pump's load, gated and stopped clocks | overlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip |
 | comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
 | divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
 | pump | pump with bench-made phases | iout_ua and start-up |
