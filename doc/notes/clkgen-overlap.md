@@ -24,8 +24,8 @@ and p2 is its mirror with gclk_b. The terms work as follows:
 
 Latch n1 rises once gclk is high and p1 is sensed high through three L = 1 inverters (p1_lo), so p2
 falls only after p1 is up. The inverter from n2 to the p1 gate has its NMOS at L = 0.5, which
-delays the fall of p1 and adds to the overlap. b1 is n1 and p2 sensed low through five stages
-(p2_lo_d), so b1 rises after p2 is down and falls with n1, and p2 then waits for b1_lo.
+delays the fall of p1 and adds to the overlap. b1 is n1 and p2 sensed low through three stages
+(p2_lo), so b1 rises after p2 is down and falls with n1, and p2 then waits for b1_lo.
 
 When the clock stops, stop1 or stop2 pulls run low and the latch it acts on. Each boost phase
 falls with its latch, and each main phase falls once its own boost is down. The first window
@@ -42,20 +42,24 @@ Bench clkphase on the schematic, with 6.5 pF on p1 and p2 and 2.5 pF on b1 and b
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| overlap_ns | 2.02 | 2.81 | 1.30 | 1 or more |
-| boost_margin_ns | 2.00 | 2.89 | 1.58 | 1 or more |
-| rest_max_v | 1.6e-6 | 1.0e-3 | 6.2e-8 | 0.1 or less |
+| overlap_ns | 1.90 | 2.64 | 1.20 | 1 or more |
+| boost_margin_ns | 1.99 | 2.89 | 1.57 | 1 or more |
+| rest_max_v | 1.9e-6 | 1.0e-3 | 3.8e-8 | 0.1 or less |
 | pulses_after_trip | 0 | 0 | 0 | 1 or less |
-| idd_run_ua (running without a stop) | 50.5 | 41.2 | 60.8 | |
+| idd_run_ua (running without a stop) | 48.6 | 39.6 | 58.6 | |
 | idd_stop_ua | 0.30 | 0.36 | 0.28 | |
+| b1 high above 90% (ns) | 10.4 | 5.6 | 12.4 | |
+
+The last row is the width of one b1 pulse after 200 ns, from a short run of the same deck
+outside signoff. It is the time a transfer switch is driven, which the pump needs at ss.
 
 The overlap is counted between the 90% points of the two edges at every swap. The boost margin
 is the smallest of three, all at 10% points of the boost: its rise after the other main phase
 has fallen to 10%, its fall before the other main phase rises to 10%, and its fall before its own
 main phase falls to half. A boost that rises while its own phase is below half or the other is
-above 10% fails the figure outright. At ff the smallest margins are the fall of b ahead of the
-other phase's rise (1.68 ns at every swap) and the fall of b ahead of its own phase at the three
-stops (1.57 ns).
+above 10% fails the figure outright. At ff the smallest margins are the fall of b ahead of its own
+phase at the three stops (1.57 ns) and the fall of b ahead of the other phase's rise (1.68 ns at
+every swap, in the run before the last change).
 
 idd_run_ua is taken with the clock running all the time and the charge into the load capacitors
 taken out. In regulation the clock runs only at the skip duty, so the share against the 30 uA
@@ -63,7 +67,7 @@ budget is smaller, and the cycle bench gives it.
 
 The planted fault tests/faults/clkgen_rest_high.patch ties the run input of the p2 gate to VDD.
 p2 then stays high after the gated stop and when CLK stops low, and rest_max_v reads 1.8 V at tt
-and 1.98 V at ff (build/sim-fault and build/sim-fault-ff in a patched copy of the tree).
+and 1.62 V at ss (build/sim-fault and build/sim-fault-ss in a patched copy of the tree).
 
 ## Failures on the way
 
@@ -88,3 +92,7 @@ All figures below are from clkphase at tt on the schematic unless a corner is na
 - Holding each main phase with the fourth stage of its boost chain kept p2 at 0.256 V at ss
   307 ns after the gated stop, the start of the rest window (build/sim-clk-ss). The hold now
   takes the second stage (b1s, b2s) and the rest is 0.001 V at ss.
+- With the boost gates on five-stage taps (p1_lo_d, p2_lo_d) b1 was high for only 3.7 ns above
+  90% at ss (9.0 ns at tt, 11.3 ns at ff), because the whole chain from a gclk edge to the boost
+  rise is in series with the window. The boost gates now take the three-stage taps, which gives
+  5.6 ns at ss while the rise margin at ff stays above the other margins (2.52 ns before).
