@@ -58,8 +58,8 @@ let nb2 = mean(eb2 gt 0) * (npt - 1)
 * last edges, so that every search below is bounded by an edge that exists
 let lf1 = 0
 let lf2 = 0
-let lr1 = 0
-let lr2 = 0
+let lh1 = 0
+let lh2 = 0
 let lf1l = 0
 let lf2l = 0
 let lr1l = 0
@@ -70,13 +70,13 @@ if n1 > 0
   meas tran lf1 when v(p1)=$&v90 fall=last
   meas tran lf1l when v(p1)=$&v10 fall=last
   meas tran lr1l when v(p1)=$&v10 rise=last
-  meas tran lr1 when v(p1)=$&vh fall=last
+  meas tran lh1 when v(p1)=$&vh fall=last
 end
 if n2 > 0
   meas tran lf2 when v(p2)=$&v90 fall=last
   meas tran lf2l when v(p2)=$&v10 fall=last
   meas tran lr2l when v(p2)=$&v10 rise=last
-  meas tran lr2 when v(p2)=$&vh fall=last
+  meas tran lh2 when v(p2)=$&vh fall=last
 end
 if nb1 > 0
   meas tran lfb1 when v(b1)=$&v10 fall=last
@@ -146,7 +146,7 @@ while k <= nb1
         let mb = min(mb, tpr - tbf)
       end
     end
-    if tbr < lr1
+    if tbr < lh1
       meas tran tof when v(p1)=$&vh fall=1 td=$&tbr
       let mb = min(mb, tof - tbf)
     end
@@ -180,7 +180,7 @@ while k <= nb2
         let mb = min(mb, tpr - tbf)
       end
     end
-    if tbr < lr2
+    if tbr < lh2
       meas tran tof when v(p2)=$&vh fall=1 td=$&tbr
       let mb = min(mb, tof - tbf)
     end

@@ -65,6 +65,11 @@ idd_run_ua is taken with the clock running all the time and the charge into the 
 taken out. In regulation the clock runs only at the skip duty, so the share against the 30 uA
 budget is smaller, and the cycle bench gives it.
 
+With the pump of the main branch unchanged, iopen at ss gives 16.2 to 16.9 uA into 5.0 V in 19
+of 20 mismatch samples (`signoff sim signoff/fujel.toml iopen --corner ss --out
+build/sim-iopen-ss`, schematic). Sample 6 stopped at 23 ns on a timestep too small at the well
+diode xddn2 of the pump, so the row is not measured. The first cut gave about 6 uA there.
+
 The planted fault tests/faults/clkgen_rest_high.patch ties the run input of the p2 gate to VDD.
 p2 then stays high after the gated stop and when CLK stops low, and rest_max_v reads 1.8 V at tt
 and 1.62 V at ss (build/sim-fault and build/sim-fault-ss in a patched copy of the tree).
