@@ -1,14 +1,15 @@
-fujel_pump open-loop current, stress and start-up
+fujel_pump open-loop current, boosted drive, stress and start-up
 
 * supply ramp from 0 V through the supply wiring
 vdd vdds 0 pwl(0 0 20n {vdd})
 rvdd vdds vdd 1
 
-* four phases, 40 ns period
-vp1 p1s 0 pulse(0 {vdd} 41n 0.5n 0.5n 18n 40n)
-vb1 b1s 0 pulse(0 {vdd} 42.5n 0.5n 0.5n 15n 40n)
-vp2 p2s 0 pulse(0 {vdd} 61n 0.5n 0.5n 18n 40n)
-vb2 b2s 0 pulse(0 {vdd} 62.5n 0.5n 0.5n 15n 40n)
+* four phases, 40 ns period: p1 and p2 overlap 2 ns at each swap, each boost lies 1.5 ns inside
+* the window where its main phase is alone, and the first p1 window has no overlap before it
+vp1 p1s 0 pulse(0 {vdd} 41n 0.5n 0.5n 22n 40n)
+vb1 b1s 0 pulse(0 {vdd} 45.5n 0.5n 0.5n 13n 40n)
+vp2 p2s 0 pulse(0 {vdd} 61n 0.5n 0.5n 22n 40n)
+vb2 b2s 0 pulse(0 {vdd} 65.5n 0.5n 0.5n 13n 40n)
 rp1 p1s p1 5
 rb1 b1s b1 20
 rp2 p2s p2 5
@@ -24,34 +25,73 @@ xstart vdd 0 p1 p2 b1 b2 vstart fujel_pump
 cload vstart 0 20p
 bload vstart 0 i=20u*tanh(v(vstart)/0.2)
 
-* stress and well margin probes
+* sample marks, 1.5 to 0.5 ns before each boost starts to fall (measurement only)
+vmark1 mark1 0 pulse(0 1 57.5n 0.1n 0.1n 0.8n 40n)
+vmark2 mark2 0 pulse(0 1 77.5n 0.1n 0.1n 0.8n 40n)
+
+* boosted drive of each transfer switch against its input node, sampled at the marks
+bboost0 boost0 0 v=v(mark2) > 0.5 ? v(xdut.g0)-v(vdd) : 10
+bboost1 boost1 0 v=v(mark1) > 0.5 ? v(xdut.g1)-v(xdut.n1) : 10
+bboost2 boost2 0 v=v(mark2) > 0.5 ? v(xdut.g2)-v(xdut.n2) : 10
+bboost3 boost3 0 v=v(mark1) > 0.5 ? v(xdut.g3)-v(xdut.n3) : 10
+bboost4 boost4 0 v=v(mark2) > 0.5 ? v(xdut.g4)-v(xdut.n4) : 10
+
+* transfer switch stress, the source being the lower diffusion
 bvgs_hold vgs_hold 0 v=max(max(max(max(v(xdut.g0)-min(v(vdd),v(xdut.n1)),v(xdut.g1)-min(v(xdut.n1),v(xdut.n2))),v(xdut.g2)-min(v(xdut.n2),v(xdut.n3))),v(xdut.g3)-min(v(xdut.n3),v(xdut.n4))),v(xdut.g4)-min(v(xdut.n4),v(vout)))
 bvgb_hold vgb_hold 0 v=max(max(max(max(v(xdut.g0)-v(xdut.pw0),v(xdut.g1)-v(xdut.pw1)),v(xdut.g2)-v(xdut.pw2)),v(xdut.g3)-v(xdut.pw3)),v(xdut.g4)-v(xdut.pw4))
 bvds_hold vds_hold 0 v=max(max(max(max(abs(v(vdd)-v(xdut.n1)),abs(v(xdut.n1)-v(xdut.n2))),abs(v(xdut.n2)-v(xdut.n3))),abs(v(xdut.n3)-v(xdut.n4))),abs(v(xdut.n4)-v(vout)))
-bwell_hold well_hold 0 v=min(min(min(min(min(v(vdd)-v(xdut.pw0),v(vdd)-v(xdut.pa0)),min(v(xdut.n1)-v(xdut.pw1),v(xdut.n1)-v(xdut.pa1))),min(v(xdut.n2)-v(xdut.pw2),v(xdut.n2)-v(xdut.pa2))),min(v(xdut.n3)-v(xdut.pw3),v(xdut.n3)-v(xdut.pa3))),min(v(xdut.n4)-v(xdut.pw4),v(xdut.n4)-v(xdut.pa4)))
 bvgs_last vgs_last 0 v=v(xdut.g4)-min(v(xdut.n4),v(vout))
 bvds_last vds_last 0 v=abs(v(xdut.n4)-v(vout))
 bvgs_start vgs_start 0 v=max(max(max(max(v(xstart.g0)-min(v(vdd),v(xstart.n1)),v(xstart.g1)-min(v(xstart.n1),v(xstart.n2))),v(xstart.g2)-min(v(xstart.n2),v(xstart.n3))),v(xstart.g3)-min(v(xstart.n3),v(xstart.n4))),v(xstart.g4)-min(v(xstart.n4),v(vstart)))
 bvgb_start vgb_start 0 v=max(max(max(max(v(xstart.g0)-v(xstart.pw0),v(xstart.g1)-v(xstart.pw1)),v(xstart.g2)-v(xstart.pw2)),v(xstart.g3)-v(xstart.pw3)),v(xstart.g4)-v(xstart.pw4))
 bvds_start vds_start 0 v=max(max(max(max(abs(v(vdd)-v(xstart.n1)),abs(v(xstart.n1)-v(xstart.n2))),abs(v(xstart.n2)-v(xstart.n3))),abs(v(xstart.n3)-v(xstart.n4))),abs(v(xstart.n4)-v(vstart)))
-bwell_start well_start 0 v=min(min(min(min(min(v(vdd)-v(xstart.pw0),v(vdd)-v(xstart.pa0)),min(v(xstart.n1)-v(xstart.pw1),v(xstart.n1)-v(xstart.pa1))),min(v(xstart.n2)-v(xstart.pw2),v(xstart.n2)-v(xstart.pa2))),min(v(xstart.n3)-v(xstart.pw3),v(xstart.n3)-v(xstart.pa3))),min(v(xstart.n4)-v(xstart.pw4),v(xstart.n4)-v(xstart.pa4)))
+
+* deep n-well junctions: each p-well (pw2dn) and the substrate (ps2dn) against its deep n-well, which
+* is VDD for stage 0, the higher of VDD and the input node for stages 1 to 3 and VOUT for the output stage
+bfwd0 fwd0 0 v=max(max(v(xstart.pw0),v(xstart.pa0)),0)-v(vdd)
+bfwd1 fwd1 0 v=max(max(v(xstart.pw1),v(xstart.pa1)),0)-v(xstart.dn1)
+bfwd2 fwd2 0 v=max(max(v(xstart.pw2),v(xstart.pa2)),0)-v(xstart.dn2)
+bfwd3 fwd3 0 v=max(max(v(xstart.pw3),v(xstart.pa3)),0)-v(xstart.dn3)
+bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(vstart)
+bfwd fwd 0 v=max(max(max(max(v(fwd0),v(fwd1)),v(fwd2)),v(fwd3)),v(fwd4))
+bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.dn1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.dn2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.dn3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(vout))
 
 .tran 0.1n 4u
 
 .control
 set num_threads=1
-save i(vhold) v(vstart) v(vgs_hold) v(vgb_hold) v(vds_hold) v(well_hold) v(vgs_start) v(vgb_start) v(vds_start) v(well_start) v(vgs_last) v(vds_last)
+save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold)
 run
+
+* open-loop current into the held 5.0 V
 meas tran iout avg i(vhold) from=3u to=4u
 if iout ne 0
   let iout_ua = iout * 1e6
   echo "iout_ua = $&iout_ua"
 end
+
+* boosted drive over the last microsecond
+meas tran vgs_boost_min0_v min v(boost0) from=3u to=4u
+meas tran vgs_boost_min1_v min v(boost1) from=3u to=4u
+meas tran vgs_boost_min2_v min v(boost2) from=3u to=4u
+meas tran vgs_boost_min3_v min v(boost3) from=3u to=4u
+meas tran vgs_boost_min4_v min v(boost4) from=3u to=4u
+
+* start-up
 meas tran t48 when v(vstart)=4.8 rise=1
 if t48 > 0
   let t_start_us = t48 * 1e6
   echo "t_start_us = $&t_start_us"
 end
+meas tran dnw_fwd_max_v max v(fwd)
+meas tran dnw_fwd_stage0_v max v(fwd0)
+meas tran dnw_fwd_stage1_v max v(fwd1)
+meas tran dnw_fwd_stage2_v max v(fwd2)
+meas tran dnw_fwd_stage3_v max v(fwd3)
+meas tran dnw_fwd_stage4_v max v(fwd4)
+meas tran dnw_fwd_hold_v max v(fwd_hold)
+
+* stress over both instances
 meas tran vgs_max max v(vgs_hold)
 meas tran vgs_smax max v(vgs_start)
 let vgs_max_v = max(vgs_max, vgs_smax)
@@ -66,11 +106,5 @@ let vds_max_v = max(vds_max, vds_smax)
 echo "vds_max_v = $&vds_max_v"
 meas tran vgs_last_v max v(vgs_last)
 meas tran vds_last_v max v(vds_last)
-echo "vgs_last_v = $&vgs_last_v"
-echo "vds_last_v = $&vds_last_v"
-meas tran well_min min v(well_hold)
-meas tran well_smin min v(well_start)
-let dnw_margin_v = min(well_min, well_smin)
-echo "dnw_margin_v = $&dnw_margin_v"
 .endc
 .end

@@ -30,12 +30,12 @@ C {lab_pin.sym} 260 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 300 0 0 0 {name=l12 sig_type=std_logic lab=pw0}
 T {well switch, minimum} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Maux0 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Maux0 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 20 150 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 210 0 0 {name=l15 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 20 180 0 0 {name=l16 sig_type=std_logic lab=pa0}
-T {discharges the gate in one phase} -40 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the overlap} -40 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 180 0 0 {name=Mauxa0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 160 150 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 180 0 0 {name=l18 sig_type=std_logic lab=g0}
@@ -62,11 +62,11 @@ T {returns a trapped boost to the input node when the clock stops; 0.5 us agains
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=Caux0 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l32 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 0 390 0 0 {name=l33 sig_type=std_logic lab=b2}
-T {boost about 0.8 of the swing} -40 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=Cblnc0 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+T {boost about 0.9 of the swing} -40 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=Cblnc0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 140 330 0 0 {name=l34 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 140 390 0 0 {name=l35 sig_type=std_logic lab=p2}
-T {as Caux} 100 405 0 0 0.2 0.2 {}
+T {small, so Caux is about 0.9 of the gate node} 100 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 360 0 0 {name=Cmid0 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l36 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 280 390 0 0 {name=l37 sig_type=std_logic lab=VDD}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 960 0 0 0 {name=l59 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1000 30 0 0 {name=l60 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 1000 0 0 0 {name=l61 sig_type=std_logic lab=pw1}
 T {well switch, minimum} 940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=Maux1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=Maux1 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 720 150 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 680 180 0 0 {name=l63 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 210 0 0 {name=l64 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 720 180 0 0 {name=l65 sig_type=std_logic lab=pa1}
-T {discharges the gate in one phase} 660 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the overlap} 660 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 180 0 0 {name=Mauxa1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 860 150 0 0 {name=l66 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 180 0 0 {name=l67 sig_type=std_logic lab=g1}
@@ -146,11 +146,11 @@ T {returns a trapped boost to the input node when the clock stops; 0.5 us agains
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=Caux1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 330 0 0 {name=l81 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 390 0 0 {name=l82 sig_type=std_logic lab=b1}
-T {boost about 0.8 of the swing} 660 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 360 0 0 {name=Cblnc1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+T {boost about 0.9 of the swing} 660 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 360 0 0 {name=Cblnc1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 330 0 0 {name=l83 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 840 390 0 0 {name=l84 sig_type=std_logic lab=p1}
-T {as Caux} 800 405 0 0 0.2 0.2 {}
+T {small, so Caux is about 0.9 of the gate node} 800 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 360 0 0 {name=Cmid1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 330 0 0 {name=l85 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 980 390 0 0 {name=l86 sig_type=std_logic lab=n1}
@@ -161,15 +161,15 @@ C {lab_pin.sym} 1120 390 0 0 {name=l88 sig_type=std_logic lab=n1}
 T {keeps the well node stiff} 1080 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 700 540 0 0 {name=Dpw1 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l89 sig_type=std_logic lab=pw1}
-C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=dn1}
 T {main p-well} 660 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 840 540 0 0 {name=Dpa1 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 840 570 0 0 {name=l91 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=dn1}
 T {aux p-well} 800 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=dn1}
 T {deep n-well} 940 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 540 0 0 {name=Cp2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1120 510 0 0 {name=l95 sig_type=std_logic lab=n2}
@@ -198,12 +198,12 @@ C {lab_pin.sym} 1660 0 0 0 {name=l108 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1700 30 0 0 {name=l109 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1700 0 0 0 {name=l110 sig_type=std_logic lab=pw2}
 T {well switch, minimum} 1640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 180 0 0 {name=Maux2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 180 0 0 {name=Maux2 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1420 150 0 0 {name=l111 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1380 180 0 0 {name=l112 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1420 210 0 0 {name=l113 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1420 180 0 0 {name=l114 sig_type=std_logic lab=pa2}
-T {discharges the gate in one phase} 1360 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the overlap} 1360 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 180 0 0 {name=Mauxa2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1560 150 0 0 {name=l115 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 180 0 0 {name=l116 sig_type=std_logic lab=g2}
@@ -230,11 +230,11 @@ T {returns a trapped boost to the input node when the clock stops; 0.5 us agains
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 0 {name=Caux2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 330 0 0 {name=l130 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1400 390 0 0 {name=l131 sig_type=std_logic lab=b2}
-T {boost about 0.8 of the swing} 1360 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=Cblnc2 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+T {boost about 0.9 of the swing} 1360 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=Cblnc2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1540 330 0 0 {name=l132 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1540 390 0 0 {name=l133 sig_type=std_logic lab=p2}
-T {as Caux} 1500 405 0 0 0.2 0.2 {}
+T {small, so Caux is about 0.9 of the gate node} 1500 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 360 0 0 {name=Cmid2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l134 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1680 390 0 0 {name=l135 sig_type=std_logic lab=n2}
@@ -245,15 +245,15 @@ C {lab_pin.sym} 1820 390 0 0 {name=l137 sig_type=std_logic lab=n2}
 T {keeps the well node stiff} 1780 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1400 540 0 0 {name=Dpw2 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l138 sig_type=std_logic lab=pw2}
-C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=dn2}
 T {main p-well} 1360 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1540 540 0 0 {name=Dpa2 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 1540 570 0 0 {name=l140 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=dn2}
 T {aux p-well} 1500 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=dn2}
 T {deep n-well} 1640 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 540 0 0 {name=Cp3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 510 0 0 {name=l144 sig_type=std_logic lab=n3}
@@ -282,12 +282,12 @@ C {lab_pin.sym} 2360 0 0 0 {name=l157 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2400 30 0 0 {name=l158 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 2400 0 0 0 {name=l159 sig_type=std_logic lab=pw3}
 T {well switch, minimum} 2340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 180 0 0 {name=Maux3 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 180 0 0 {name=Maux3 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2120 150 0 0 {name=l160 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2080 180 0 0 {name=l161 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2120 210 0 0 {name=l162 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2120 180 0 0 {name=l163 sig_type=std_logic lab=pa3}
-T {discharges the gate in one phase} 2060 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the overlap} 2060 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 180 0 0 {name=Mauxa3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2260 150 0 0 {name=l164 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2220 180 0 0 {name=l165 sig_type=std_logic lab=g3}
@@ -314,11 +314,11 @@ T {returns a trapped boost to the input node when the clock stops; 0.5 us agains
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
-T {boost about 0.8 of the swing} 2060 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cblnc3 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+T {boost about 0.9 of the swing} 2060 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cblnc3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2240 330 0 0 {name=l181 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2240 390 0 0 {name=l182 sig_type=std_logic lab=p1}
-T {as Caux} 2200 405 0 0 0.2 0.2 {}
+T {small, so Caux is about 0.9 of the gate node} 2200 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 360 0 0 {name=Cmid3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2380 330 0 0 {name=l183 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 2380 390 0 0 {name=l184 sig_type=std_logic lab=n3}
@@ -329,15 +329,15 @@ C {lab_pin.sym} 2520 390 0 0 {name=l186 sig_type=std_logic lab=n3}
 T {keeps the well node stiff} 2480 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2100 540 0 0 {name=Dpw3 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l187 sig_type=std_logic lab=pw3}
-C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=dn3}
 T {main p-well} 2060 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2240 540 0 0 {name=Dpa3 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 2240 570 0 0 {name=l189 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=dn3}
 T {aux p-well} 2200 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 2380 570 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=dn3}
 T {deep n-well} 2340 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 540 0 0 {name=Cp4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2520 510 0 0 {name=l193 sig_type=std_logic lab=n4}
@@ -366,21 +366,21 @@ C {lab_pin.sym} 3060 0 0 0 {name=l206 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 30 0 0 {name=l207 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 0 0 0 {name=l208 sig_type=std_logic lab=pw4}
 T {well switch, minimum} 3040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 180 0 0 {name=Maux4 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 180 0 0 {name=Maux4 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2820 150 0 0 {name=l209 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 2780 180 0 0 {name=l210 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2780 180 0 0 {name=l210 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2820 210 0 0 {name=l211 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2820 180 0 0 {name=l212 sig_type=std_logic lab=pa4}
-T {discharges the gate in one phase} 2760 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the overlap} 2760 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 180 0 0 {name=Mauxa4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
-C {lab_pin.sym} 2960 150 0 0 {name=l213 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2960 150 0 0 {name=l213 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 2920 180 0 0 {name=l214 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2960 210 0 0 {name=l215 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 2960 180 0 0 {name=l216 sig_type=std_logic lab=pa4}
 T {well switch, minimum} 2900 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 180 0 0 {name=Mauxb4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 3100 150 0 0 {name=l217 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 210 0 0 {name=l219 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 3100 180 0 0 {name=l220 sig_type=std_logic lab=pa4}
 T {well switch, minimum} 3040 225 0 0 0.2 0.2 {}
@@ -398,38 +398,96 @@ T {returns a trapped boost to the input node when the clock stops; 0.5 us agains
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}
-T {boost about 0.8 of the swing} 2760 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 360 0 0 {name=Cblnc4 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+T {boost about 0.9 of the swing} 2760 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 360 0 0 {name=Cblnc4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2940 330 0 0 {name=l230 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2940 390 0 0 {name=l231 sig_type=std_logic lab=p2}
-T {as Caux} 2900 405 0 0 0.2 0.2 {}
+T {small, so Caux is about 0.9 of the gate node} 2900 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 360 0 0 {name=Cmid4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3080 330 0 0 {name=l232 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=VOUT}
 T {keeps the well node stiff} 3040 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 360 0 0 {name=Cwell4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 0 {name=l234 sig_type=std_logic lab=pa4}
-C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=VOUT}
 T {keeps the well node stiff} 3180 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2800 540 0 0 {name=Dpw4 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 0 {name=l236 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=VOUT}
 T {main p-well} 2760 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2940 540 0 0 {name=Dpa4 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 2940 570 0 0 {name=l238 sig_type=std_logic lab=pa4}
-C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=VOUT}
 T {aux p-well} 2900 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 3080 570 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=VOUT}
 T {deep n-well} 3040 585 0 0 0.2 0.2 {}
 C {capa.sym} 3360 540 0 0 {name=Cw5 m=1 value=4f}
 C {lab_pin.sym} 3360 510 0 0 {name=l242 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 3360 570 0 0 {name=l243 sig_type=std_logic lab=VSS}
 T {wire load estimate} 3320 585 0 0 0.2 0.2 {}
-T {every deep n-well is tied to the input node of its own stage. Both p-wells of the stage} 0 700 0 0 0.2 0.2 {}
-T {are switched to the lower of two nodes that include the input node, so they never rise above it.} 0 725 0 0 0.2 0.2 {}
-T {VOUT never ties a deep n-well, because VOUT is discharged first at power-down.} 0 750 0 0 0.2 0.2 {}
-T {Cmid and Cwell give every p-well a low impedance to its deep n-well node. The kit pw2dn model} 0 785 0 0 0.2 0.2 {}
-T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 810 0 0 0.2 0.2 {}
-T {junction loses its equation to rounding and stops the simulation.} 0 835 0 0 0.2 0.2 {}
+T {Stage 0 has its deep n-well on VDD. Stages 1 to 3 have theirs on the higher of VDD and the input node, because} 0 900 0 0 0.2 0.2 {}
+T {every input node dips below ground in the first periods of a wake-up. The output stage has its deep n-well on VOUT,} 0 925 0 0 0.2 0.2 {}
+T {which never falls below ground, and both its p-wells are switched below VOUT. No tie is a DC path from VDD to VOUT.} 0 950 0 0 0.2 0.2 {}
+T {Cmid and Cwell give every p-well a low impedance to its input node (VOUT in the output stage). The kit pw2dn model} 0 985 0 0 0.2 0.2 {}
+T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 1010 0 0 0.2 0.2 {}
+T {junction loses its equation to rounding and stops the simulation.} 0 1035 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 720 0 0 {name=Mdna1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 690 0 0 {name=l301 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 680 720 0 0 {name=l302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 750 0 0 {name=l303 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 720 720 0 0 {name=l304 sig_type=std_logic lab=dn1}
+T {deep n-well to n1 while n1 is above VDD, minimum} 660 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 720 0 0 {name=Mdnb1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 690 0 0 {name=l305 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 720 0 0 {name=l306 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 860 750 0 0 {name=l307 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 860 720 0 0 {name=l308 sig_type=std_logic lab=dn1}
+T {deep n-well to VDD while n1 dips at wake-up, minimum} 800 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 720 0 0 {name=Cdn1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 690 0 0 {name=l309 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 980 750 0 0 {name=l310 sig_type=std_logic lab=n1}
+T {carries the deep n-well up with n1 through the dead band of its switches} 940 815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 720 0 0 {name=Mdna2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 0 {name=l311 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1380 720 0 0 {name=l312 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 750 0 0 {name=l313 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1420 720 0 0 {name=l314 sig_type=std_logic lab=dn2}
+T {deep n-well to n2 while n2 is above VDD, minimum} 1360 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 720 0 0 {name=Mdnb2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1560 690 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 720 0 0 {name=l316 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1560 750 0 0 {name=l317 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1560 720 0 0 {name=l318 sig_type=std_logic lab=dn2}
+T {deep n-well to VDD while n2 dips at wake-up, minimum} 1500 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 720 0 0 {name=Cdn2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 690 0 0 {name=l319 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1680 750 0 0 {name=l320 sig_type=std_logic lab=n2}
+T {carries the deep n-well up with n2 through the dead band of its switches} 1640 815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 720 0 0 {name=Mdna3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 690 0 0 {name=l321 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2080 720 0 0 {name=l322 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 750 0 0 {name=l323 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2120 720 0 0 {name=l324 sig_type=std_logic lab=dn3}
+T {deep n-well to n3 while n3 is above VDD, minimum} 2060 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 720 0 0 {name=Mdnb3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2260 690 0 0 {name=l325 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 720 0 0 {name=l326 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2260 750 0 0 {name=l327 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2260 720 0 0 {name=l328 sig_type=std_logic lab=dn3}
+T {deep n-well to VDD while n3 dips at wake-up, minimum} 2200 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 720 0 0 {name=Cdn3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2380 690 0 0 {name=l329 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2380 750 0 0 {name=l330 sig_type=std_logic lab=n3}
+T {carries the deep n-well up with n3 through the dead band of its switches} 2340 815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 720 0 0 {name=Mfol4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 690 0 0 {name=l331 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2780 720 0 0 {name=l332 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 2820 750 0 0 {name=l333 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 2820 720 0 0 {name=l334 sig_type=std_logic lab=pw4}
+T {resets n5 to VOUT during each boost, minimum} 2760 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 720 0 0 {name=C5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2940 690 0 0 {name=l335 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 2940 750 0 0 {name=l336 sig_type=std_logic lab=p1}
+T {n5 swings a phase above VOUT, so the aux gate rises in the overlap as in the inner stages} 2900 790 0 0 0.2 0.2 {}

@@ -1,0 +1,36 @@
+# Pump on overlapping main phases
+
+The pump bench now drives the new clock order: p1 and p2 overlap 2 ns at each swap, b1 and b2
+lie 1.5 ns inside the window where their own main phase is alone, and the first p1 window has no
+overlap before it. Figures below are from the pump bench on the schematic at ss (1.62 V, -40 C)
+unless another corner is named.
+
+| step | run | iout_ua | weakest drive | dnw_fwd_max_v |
+|---|---|---|---|---|
+| first cut as landed, old phases | build/sim-pump, schematic | 11.8 | not measured | not measured |
+| overlap, Cblnc 4 by 4 um, aux W = 10 um, stage 4 deep n-well on VOUT | build/sim-x-A, edited netlist | 42.2 | 0.12 V (output switch) | 0.45 (stage 3) |
+| deep n-wells of stages 1 to 3 on the higher of VDD and the input node | build/sim-x-C, edited netlist | 38.3 | 0.12 V (output switch) | 0.10 |
+| output switch aux gate on n5 | build/sim-pump-ss, schematic | 48.1 | 1.23 V (stage 3) | 0.10 |
+
+## Output switch drive
+
+With its auxiliary gate on VOUT the output switch's gate was precharged only to VOUT less a
+threshold, and its boosted drive near the end of a transfer was 0.12 V. The auxiliary gate now
+sits on n5, a small node pumped by p1 (C5, 10 by 10 um) and reset to VOUT during each b2 boost by
+Mfol4, whose gate is g4. n5 is high during the overlap before each output transfer, so g4 is
+carried up with n4 as in the inner stages. The drive rose to 1.59 V and the current to 48.1 uA.
+
+## Deep n-well junctions at wake-up
+
+Moving the last deep n-well to VOUT removed the ps2dn forward bias of stage 4, but then n1 to n3
+each dipped about 0.4 V below ground the first time their phase fell, because each node dumps into
+an empty next stage (stage 1 at 64 ns, stage 3 at 104 ns, 0.42 and 0.45 V). The deep n-wells of
+stages 1 to 3 therefore sit on the higher of VDD and the input node, chosen by two minimum PMOS
+switches, and a 12 by 12 um Cdn carries the well up with the input node through the switches' dead
+band. With a 6 by 6 um Cdn stage 3 still reached 0.25 V (build/sim-x-E, edited netlist). Stage 0 keeps VDD.
+
+## Stalled run
+
+A variant with 12 by 12 um boost capacitors (and the stage 4 tie) made no progress at ss after
+three times the usual run time (build/sim-x-B) and was stopped. It was not diagnosed, and the
+chosen sizes keep the 17.3 by 17.3 um boost capacitors.
