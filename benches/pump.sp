@@ -46,6 +46,14 @@ bvgs_start vgs_start 0 v=max(max(max(max(v(xstart.g0)-min(v(vdd),v(xstart.n1)),v
 bvgb_start vgb_start 0 v=max(max(max(max(v(xstart.g0)-v(xstart.pw0),v(xstart.g1)-v(xstart.pw1)),v(xstart.g2)-v(xstart.pw2)),v(xstart.g3)-v(xstart.pw3)),v(xstart.g4)-v(xstart.pw4))
 bvds_start vds_start 0 v=max(max(max(max(abs(v(vdd)-v(xstart.n1)),abs(v(xstart.n1)-v(xstart.n2))),abs(v(xstart.n2)-v(xstart.n3))),abs(v(xstart.n3)-v(xstart.n4))),abs(v(xstart.n4)-v(vstart)))
 
+* stress of the auxiliary, well and n5 devices (PMOS as source minus gate)
+bvgs_aux_hold vgs_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-min(v(vdd),v(xdut.g0)),v(xdut.n2)-min(v(xdut.n1),v(xdut.g1))),v(xdut.n3)-min(v(xdut.n2),v(xdut.g2))),v(xdut.n4)-min(v(xdut.n3),v(xdut.g3))),v(xdut.n5)-min(v(xdut.n4),v(xdut.g4))),v(xdut.g4)-min(v(vout),v(xdut.n5))),max(v(xdut.n1),v(xdut.dn1))-v(vdd)),max(v(vdd),v(xdut.dn1))-v(xdut.n1)),max(v(xdut.n2),v(xdut.dn2))-v(vdd)),max(v(vdd),v(xdut.dn2))-v(xdut.n2)),max(v(xdut.n3),v(xdut.dn3))-v(vdd)),max(v(vdd),v(xdut.dn3))-v(xdut.n3))
+bvgb_aux_hold vgb_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-v(xdut.pa0),v(xdut.g0)-v(xdut.pa0)),v(xdut.n2)-v(xdut.pa1)),v(xdut.g1)-v(xdut.pa1)),v(xdut.n3)-v(xdut.pa2)),v(xdut.g2)-v(xdut.pa2)),v(xdut.n4)-v(xdut.pa3)),v(xdut.g3)-v(xdut.pa3)),v(xdut.n5)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pw4)),v(xdut.dn1)-v(vdd)),v(xdut.dn1)-v(xdut.n1)),v(xdut.dn2)-v(vdd)),v(xdut.dn2)-v(xdut.n2)),v(xdut.dn3)-v(vdd)),v(xdut.dn3)-v(xdut.n3))
+bvds_aux_hold vds_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(abs(v(vdd)-v(xdut.g0)),abs(v(xdut.n1)-v(xdut.g1))),abs(v(xdut.n2)-v(xdut.g2))),abs(v(xdut.n3)-v(xdut.g3))),abs(v(xdut.n4)-v(xdut.g4))),abs(v(vout)-v(xdut.n5))),abs(v(xdut.dn1)-v(vdd))),abs(v(xdut.dn1)-v(xdut.n1))),abs(v(xdut.dn2)-v(vdd))),abs(v(xdut.dn2)-v(xdut.n2))),abs(v(xdut.dn3)-v(vdd))),abs(v(xdut.dn3)-v(xdut.n3)))
+bvgs_aux_start vgs_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-min(v(vdd),v(xstart.g0)),v(xstart.n2)-min(v(xstart.n1),v(xstart.g1))),v(xstart.n3)-min(v(xstart.n2),v(xstart.g2))),v(xstart.n4)-min(v(xstart.n3),v(xstart.g3))),v(xstart.n5)-min(v(xstart.n4),v(xstart.g4))),v(xstart.g4)-min(v(vstart),v(xstart.n5))),max(v(xstart.n1),v(xstart.dn1))-v(vdd)),max(v(vdd),v(xstart.dn1))-v(xstart.n1)),max(v(xstart.n2),v(xstart.dn2))-v(vdd)),max(v(vdd),v(xstart.dn2))-v(xstart.n2)),max(v(xstart.n3),v(xstart.dn3))-v(vdd)),max(v(vdd),v(xstart.dn3))-v(xstart.n3))
+bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-v(xstart.pa0),v(xstart.g0)-v(xstart.pa0)),v(xstart.n2)-v(xstart.pa1)),v(xstart.g1)-v(xstart.pa1)),v(xstart.n3)-v(xstart.pa2)),v(xstart.g2)-v(xstart.pa2)),v(xstart.n4)-v(xstart.pa3)),v(xstart.g3)-v(xstart.pa3)),v(xstart.n5)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pw4)),v(xstart.dn1)-v(vdd)),v(xstart.dn1)-v(xstart.n1)),v(xstart.dn2)-v(vdd)),v(xstart.dn2)-v(xstart.n2)),v(xstart.dn3)-v(vdd)),v(xstart.dn3)-v(xstart.n3))
+bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(xstart.n1)-v(xstart.g1))),abs(v(xstart.n2)-v(xstart.g2))),abs(v(xstart.n3)-v(xstart.g3))),abs(v(xstart.n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(xstart.dn1)-v(vdd))),abs(v(xstart.dn1)-v(xstart.n1))),abs(v(xstart.dn2)-v(vdd))),abs(v(xstart.dn2)-v(xstart.n2))),abs(v(xstart.dn3)-v(vdd))),abs(v(xstart.dn3)-v(xstart.n3)))
+
 * deep n-well junctions: each p-well (pw2dn) and the substrate (ps2dn) against its deep n-well, which
 * is VDD for stage 0, the higher of VDD and the input node for stages 1 to 3 and VOUT for the output stage
 bfwd0 fwd0 0 v=max(max(v(xstart.pw0),v(xstart.pa0)),0)-v(vdd)
@@ -60,7 +68,7 @@ bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd
 
 .control
 set num_threads=1
-save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold)
+save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold) v(vgs_aux_hold) v(vgb_aux_hold) v(vds_aux_hold) v(vgs_aux_start) v(vgb_aux_start) v(vds_aux_start)
 run
 
 * open-loop current into the held 5.0 V
@@ -83,6 +91,7 @@ if t48 > 0
   let t_start_us = t48 * 1e6
   echo "t_start_us = $&t_start_us"
 end
+meas tran vstart_max_v max v(vstart)
 meas tran dnw_fwd_max_v max v(fwd)
 meas tran dnw_fwd_stage0_v max v(fwd0)
 meas tran dnw_fwd_stage1_v max v(fwd1)
@@ -104,6 +113,18 @@ meas tran vds_max max v(vds_hold)
 meas tran vds_smax max v(vds_start)
 let vds_max_v = max(vds_max, vds_smax)
 echo "vds_max_v = $&vds_max_v"
+meas tran vgs_aux_hmax max v(vgs_aux_hold)
+meas tran vgs_aux_smax max v(vgs_aux_start)
+let vgs_aux_max_v = max(vgs_aux_hmax, vgs_aux_smax)
+echo "vgs_aux_max_v = $&vgs_aux_max_v"
+meas tran vgb_aux_hmax max v(vgb_aux_hold)
+meas tran vgb_aux_smax max v(vgb_aux_start)
+let vgb_aux_max_v = max(vgb_aux_hmax, vgb_aux_smax)
+echo "vgb_aux_max_v = $&vgb_aux_max_v"
+meas tran vds_aux_hmax max v(vds_aux_hold)
+meas tran vds_aux_smax max v(vds_aux_start)
+let vds_aux_max_v = max(vds_aux_hmax, vds_aux_smax)
+echo "vds_aux_max_v = $&vds_aux_max_v"
 meas tran vgs_last_v max v(vgs_last)
 meas tran vds_last_v max v(vds_last)
 .endc

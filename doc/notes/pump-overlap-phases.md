@@ -10,7 +10,9 @@ unless another corner is named.
 | first cut as landed, old phases | build/sim-pump, schematic | 11.8 | not measured | not measured |
 | overlap, Cblnc 4 by 4 um, aux W = 10 um, stage 4 deep n-well on VOUT | build/sim-x-A, edited netlist | 42.2 | 0.12 V (output switch) | 0.45 (stage 3) |
 | deep n-wells of stages 1 to 3 on the higher of VDD and the input node | build/sim-x-C, edited netlist | 38.3 | 0.12 V (output switch) | 0.10 |
-| output switch aux gate on n5 | build/sim-pump-ss, schematic | 48.1 | 1.23 V (stage 3) | 0.10 |
+| output switch aux gate on n5 | build/sim-pump-ss, schematic at f6e7f4b | 48.1 | 1.23 V (stage 3) | 0.10 |
+| Caux 12 by 12 um, gate node near a tenth of Cp | build/sim-x-F, edited netlist | 54.6 | 1.09 V (stage 3) | 0.11 |
+| Caux 10 by 10 um | build/sim-x-G, edited netlist | 55.1 | 0.94 V (stage 3) | 0.12 |
 
 ## Output switch drive
 
@@ -29,8 +31,16 @@ stages 1 to 3 therefore sit on the higher of VDD and the input node, chosen by t
 switches, and a 12 by 12 um Cdn carries the well up with the input node through the switches' dead
 band. With a 6 by 6 um Cdn stage 3 still reached 0.25 V (build/sim-x-E, edited netlist). Stage 0 keeps VDD.
 
+## Boost capacitor
+
+With 17.3 by 17.3 um boost capacitors (0.6 pF) the gate node was about a fifth of Cp and rode on
+the pump node through each swing. At 12 by 12 um it is near a tenth, the current rose by 6.5 uA
+and the weakest drive fell to 1.09 V. At 10 by 10 um the current rose only 0.4 uA more while the
+drive fell below 1 V and the start-up slowed, so 12 by 12 um is kept.
+
 ## Stalled run
 
-A variant with 12 by 12 um boost capacitors (and the stage 4 tie) made no progress at ss after
-three times the usual run time (build/sim-x-B) and was stopped. It was not diagnosed, and the
-chosen sizes keep the 17.3 by 17.3 um boost capacitors.
+A variant with 12 by 12 um boost capacitors, the stage 4 tie and the output switch's aux gate
+still on VOUT made no progress at ss after three times the usual run time (build/sim-x-B, edited
+netlist) and was stopped. It was not diagnosed. The same capacitors with the n5 gate ran in the
+usual time.
