@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 150 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 210 0 0 {name=l15 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 20 180 0 0 {name=l16 sig_type=std_logic lab=pa0}
-T {carries the gate up with the input node in the overlap; W = 10 for a full carry within 2 ns} -40 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} -40 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 180 0 0 {name=Mauxa0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 160 150 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 180 0 0 {name=l18 sig_type=std_logic lab=g0}
@@ -58,7 +58,7 @@ C {sky130_fd_pr/res_high_po.sym} 560 180 0 0 {name=Rbleed0 W=0.35 L=400 model=re
 C {lab_pin.sym} 560 150 0 0 {name=l29 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 560 210 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 180 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 520 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 520 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=Caux0 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l32 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 0 390 0 0 {name=l33 sig_type=std_logic lab=b2}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 720 150 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 680 180 0 0 {name=l63 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 210 0 0 {name=l64 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 720 180 0 0 {name=l65 sig_type=std_logic lab=pa1}
-T {carries the gate up with the input node in the overlap; W = 10 for a full carry within 2 ns} 660 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 660 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 180 0 0 {name=Mauxa1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 860 150 0 0 {name=l66 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 180 0 0 {name=l67 sig_type=std_logic lab=g1}
@@ -142,7 +142,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 180 0 0 {name=Rbleed1 W=0.35 L=400 model=r
 C {lab_pin.sym} 1260 150 0 0 {name=l78 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1260 210 0 0 {name=l79 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1240 180 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 1220 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 1220 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=Caux1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 330 0 0 {name=l81 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 390 0 0 {name=l82 sig_type=std_logic lab=b1}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1420 150 0 0 {name=l111 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1380 180 0 0 {name=l112 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1420 210 0 0 {name=l113 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1420 180 0 0 {name=l114 sig_type=std_logic lab=pa2}
-T {carries the gate up with the input node in the overlap; W = 10 for a full carry within 2 ns} 1360 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 1360 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 180 0 0 {name=Mauxa2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1560 150 0 0 {name=l115 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 180 0 0 {name=l116 sig_type=std_logic lab=g2}
@@ -226,7 +226,7 @@ C {sky130_fd_pr/res_high_po.sym} 1960 180 0 0 {name=Rbleed2 W=0.35 L=400 model=r
 C {lab_pin.sym} 1960 150 0 0 {name=l127 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1960 210 0 0 {name=l128 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1940 180 0 0 {name=l129 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 1920 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 1920 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 0 {name=Caux2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 330 0 0 {name=l130 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1400 390 0 0 {name=l131 sig_type=std_logic lab=b2}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2120 150 0 0 {name=l160 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2080 180 0 0 {name=l161 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2120 210 0 0 {name=l162 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2120 180 0 0 {name=l163 sig_type=std_logic lab=pa3}
-T {carries the gate up with the input node in the overlap; W = 10 for a full carry within 2 ns} 2060 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 2060 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 180 0 0 {name=Mauxa3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2260 150 0 0 {name=l164 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2220 180 0 0 {name=l165 sig_type=std_logic lab=g3}
@@ -310,7 +310,7 @@ C {sky130_fd_pr/res_high_po.sym} 2660 180 0 0 {name=Rbleed3 W=0.35 L=400 model=r
 C {lab_pin.sym} 2660 150 0 0 {name=l176 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2640 180 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 2620 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 2620 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 2820 150 0 0 {name=l209 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2780 180 0 0 {name=l210 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2820 210 0 0 {name=l211 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2820 180 0 0 {name=l212 sig_type=std_logic lab=pa4}
-T {carries the gate up with the input node in the overlap; W = 10 for a full carry within 2 ns} 2760 225 0 0 0.2 0.2 {}
+T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 2760 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 180 0 0 {name=Mauxa4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2960 150 0 0 {name=l213 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 2920 180 0 0 {name=l214 sig_type=std_logic lab=g4}
@@ -394,7 +394,7 @@ C {sky130_fd_pr/res_high_po.sym} 3360 180 0 0 {name=Rbleed4 W=0.35 L=400 model=r
 C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops; 0.5 us against a 15 ns boost} 3320 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 3320 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}

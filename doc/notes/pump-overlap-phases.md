@@ -44,3 +44,32 @@ A variant with 12 by 12 um boost capacitors, the stage 4 tie and the output swit
 still on VOUT made no progress at ss after three times the usual run time (build/sim-x-B, edited
 netlist) and was stopped. It was not diagnosed. The same capacitors with the n5 gate ran in the
 usual time.
+
+## Figures at the corners
+
+Pump bench on the schematic at 8ac096a (build/sim-pump-tt, build/sim-pump-ss, build/sim-pump-ff).
+Drives are the smallest boosted gate to input node voltage near the end of each transfer. The
+auxiliary stress covers the auxiliary, well, n5 and deep n-well switch devices.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| iout_ua at 5.0 V | 65.2 | 54.6 | 72.0 |
+| vgs_boost_min0_v to min3_v | 1.20 to 1.30 | 1.09 to 1.23 | 1.29 to 1.38 |
+| vgs_boost_min4_v (output switch) | 1.70 | 1.43 | 1.94 |
+| t_start_us to 4.8 V at 20 uA | 1.35 | 1.51 | 1.27 |
+| dnw_fwd_max_v | 0.117 | 0.111 | 0.116 |
+| vgs_max_v, vgb_max_v, vds_max_v (transfer switches) | 2.20, 3.24, 4.19 | 2.05, 3.00, 4.18 | 2.23, 3.44, 4.19 |
+| vgs_aux_max_v, vgb_aux_max_v, vds_aux_max_v | 4.14, 4.02, 4.60 | 3.78, 3.68, 4.69 | 4.48, 4.35, 4.52 |
+
+The largest drain-source figures come from the held instance in its first 20 ns, where VOUT is
+held at 5.0 V while the pump nodes still sit near ground. The largest auxiliary gate figures come
+from the start-up instance late in the run, where VOUT is not regulated and reaches 7.3 V at ff.
+
+## Mismatch
+
+Twenty mismatch samples of the pump bench at ss (build/sim-pump-mm, schematic at 8ac096a) all
+finished in the usual time and gave 54.59 to 54.68 uA, a weakest drive of 1.08 V and
+dnw_fwd_max_v of 0.111 V at most. Twenty iopen samples at ss (build/sim-iopen-mm) also all
+finished, where 7 of 20 had stalled before. They gave -1.85 to -1.28 uA, because the clock
+generator in the tree still makes non-overlapping main phases and this pump needs the overlap.
+open_loop therefore waits for the new clock generator.
