@@ -64,11 +64,15 @@ bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(vstart)
 bfwd fwd 0 v=max(max(max(max(v(fwd0),v(fwd1)),v(fwd2)),v(fwd3)),v(fwd4))
 bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.dn1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.dn2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.dn3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(vout))
 
+* the deep n-well switches' own p+ junctions, from n1 to n3 and VDD into the well they choose, once
+* the supply is up (during its 20 ns ramp VDD leads the wells through them)
+bpplus pplus 0 v=max(max(max(v(xstart.n1)-v(xstart.dn1),v(xstart.n2)-v(xstart.dn2)),v(xstart.n3)-v(xstart.dn3)),v(vdd)-min(min(v(xstart.dn1),v(xstart.dn2)),v(xstart.dn3)))
+
 .tran 0.1n 4u
 
 .control
 set num_threads=1
-save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold) v(vgs_aux_hold) v(vgb_aux_hold) v(vds_aux_hold) v(vgs_aux_start) v(vgb_aux_start) v(vds_aux_start)
+save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold) v(pplus) v(vgs_aux_hold) v(vgb_aux_hold) v(vds_aux_hold) v(vgs_aux_start) v(vgb_aux_start) v(vds_aux_start)
 run
 
 * open-loop current into the held 5.0 V
@@ -99,6 +103,7 @@ meas tran dnw_fwd_stage2_v max v(fwd2)
 meas tran dnw_fwd_stage3_v max v(fwd3)
 meas tran dnw_fwd_stage4_v max v(fwd4)
 meas tran dnw_fwd_hold_v max v(fwd_hold)
+meas tran dnw_switch_fwd_max_v max v(pplus) from=30n to=4u
 
 * stress over both instances
 meas tran vgs_max max v(vgs_hold)

@@ -73,3 +73,22 @@ dnw_fwd_max_v of 0.111 V at most. Twenty iopen samples at ss (build/sim-iopen-mm
 finished, where 7 of 20 had stalled before. They gave -1.85 to -1.28 uA, because the clock
 generator in the tree still makes non-overlapping main phases and this pump needs the overlap.
 open_loop therefore waits for the new clock generator.
+
+## Open: forward bias inside the deep n-well switches
+
+The deep n-well switches of stages 1 to 3 carry junctions of their own. Their p+ diffusions on
+VDD and on n1 to n3 sit in the well they choose, and the pump bench's dnw_switch_fwd_max_v takes
+the largest forward voltage of these after the supply ramp. At the first fall of p1 (64 ns) Cdn1
+drags the stage 1 well down with n1 faster than Mdnb1 can hold it at VDD, and the junction on VDD
+reaches 1.02 V at ss and 0.84 V at ff (build/sim-pump-ss, build/sim-pump-ff, schematic at
+da333c5 with the new figure). This injects into the substrate as the ps2dn junction did, so F5 is
+not closed. Two trial netlists at ss show the trade, and neither is good enough.
+
+| Cdn | Mdna, Mdnb W | dnw_fwd_max_v | dnw_switch_fwd_max_v | run |
+|---|---|---|---|---|
+| 12 by 12 um | 1 um | 0.111 | 1.02 | build/sim-pump-ss, schematic |
+| 8 by 8 um | 4 um | 0.157 | 0.52 | build/sim-x-H, edited netlist |
+| none (0.1 by 0.1 um) | 4 um | 0.290 | 0.39 | build/sim-x-I, edited netlist |
+
+Without Cdn the stage 1 well sits in its switches' dead band while n1 rests near VDD, and the
+p-well reaches 0.29 V late in the run.
