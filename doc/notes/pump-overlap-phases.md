@@ -82,13 +82,16 @@ the largest forward voltage of these after the supply ramp. At the first fall of
 drags the stage 1 well down with n1 faster than Mdnb1 can hold it at VDD, and the junction on VDD
 reaches 1.02 V at ss and 0.84 V at ff (build/sim-pump-ss, build/sim-pump-ff, schematic at
 da333c5 with the new figure). This injects into the substrate as the ps2dn junction did, so F5 is
-not closed. Two trial netlists at ss show the trade, and neither is good enough.
+not closed. Trial netlists at ss show the trade, and none is good enough.
 
 | Cdn | Mdna, Mdnb W | dnw_fwd_max_v | dnw_switch_fwd_max_v | run |
 |---|---|---|---|---|
 | 12 by 12 um | 1 um | 0.111 | 1.02 | build/sim-pump-ss, schematic |
+| 12 by 12 um | 8 um | 0.106 | 0.79 | build/sim-x-J, edited netlist |
 | 8 by 8 um | 4 um | 0.157 | 0.52 | build/sim-x-H, edited netlist |
+| 8 by 8 um | 10 um | 0.120 | 0.50 | build/sim-x-K, edited netlist |
 | none (0.1 by 0.1 um) | 4 um | 0.290 | 0.39 | build/sim-x-I, edited netlist |
 
 Without Cdn the stage 1 well sits in its switches' dead band while n1 rests near VDD, and the
-p-well reaches 0.29 V late in the run.
+p-well reaches 0.29 V late in the run. Wider switches do not help much, because Mdnb only turns on
+once n1 is a PMOS threshold below VDD, which is after Cdn has pulled the well down.
