@@ -3,13 +3,39 @@
 .subckt fujel VDD VSS VOUT CLK EN RST_N VREF READY
 
 * pin receivers
-xclk_rx CLK VSS VSS VDD VDD clk_i sky130_fd_sc_hd__clkbuf_2
 xen_rx EN VSS VSS VDD VDD en_i sky130_fd_sc_hd__buf_1
 xrst_rx RST_N VSS VSS VDD VDD rst_i sky130_fd_sc_hd__buf_1
+xbusy_inv busy VSS VSS VDD VDD busy_b sky130_fd_sc_hd__inv_1
+xrst_inv rst_i VSS VSS VDD VDD rst_b sky130_fd_sc_hd__inv_1
 
-* sequencer clock gate: open while RST_N and (EN or busy), so reset held low stops every register
-xgate_or en_i busy rst_i VSS VSS VDD VDD gate_en sky130_fd_sc_hd__o21a_1
-xgate clk_i gate_en VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__dlclkp_1
+* clock enable, RST_N and (EN or busy)
+* pass gates with a holding device on the same gate signal, so no node is ever left floating;
+* a series stack lets an EN or busy edge couple its middle node half a volt past the rail
+xmwake_n en_i busy_b wake VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmwake_p en_i busy wake VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmwake_hold wake busy_b VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmgate_n wake rst_i gate_en VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmgate_p wake rst_b gate_en VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmgate_rest gate_en rst_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xpin_off gate_en VSS VSS VDD VDD pin_off sky130_fd_sc_hd__inv_1
+xpin_on pin_off VSS VSS VDD VDD pin_on sky130_fd_sc_hd__inv_1
+
+* clock gate at the pin, held low when closed, so nothing behind it toggles in power-down
+xmclk_n CLK pin_on clk_pass VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmclk_p CLK pin_off clk_pass VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmclk_rest clk_pass pin_off VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xclk_rx clk_pass VSS VSS VDD VDD clk_i sky130_fd_sc_hd__clkbuf_2
+xseq_clk_buf clk_i VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__clkbuf_1
+
 * clock pins and wiring of about 15 flops
 cw_seq_clk seq_clk VSS 40f
 
