@@ -26,12 +26,13 @@ xmgate_rest gate_en rst_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=
 xpin_off gate_en VSS VSS VDD VDD pin_off sky130_fd_sc_hd__inv_1
 xpin_on pin_off VSS VSS VDD VDD pin_on sky130_fd_sc_hd__inv_1
 
-* clock gate at the pin, held low when closed, so nothing behind it toggles in power-down
+* clock gate at the pin; nothing behind it toggles in power-down
+* the output rests high when closed, so opening never makes a rising edge next to EN's own edge
 xmclk_n CLK pin_on clk_pass VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xmclk_p CLK pin_off clk_pass VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmclk_rest clk_pass pin_off VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmclk_rest clk_pass pin_on VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xclk_rx clk_pass VSS VSS VDD VDD clk_i sky130_fd_sc_hd__clkbuf_2
 xseq_clk_buf clk_i VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__clkbuf_1

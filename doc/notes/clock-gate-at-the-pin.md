@@ -21,21 +21,32 @@ busy is low, and a PMOS on busy's complement holds `wake` at VDD while busy is h
 transmission gate passes `wake` to `gate_en` while RST_N is high, and an NMOS on RST_N's
 complement holds `gate_en` low while RST_N is low. Each holding device shares its gate signal with
 one half of the transmission gate it backs, so every node is driven in every input state and
-through every input edge. `gate_en` drives a transmission gate in the CLK pin itself, with an NMOS
-that holds its output low while it is closed. The clkbuf_2 behind it feeds the clock generator,
-and a clkbuf_1 feeds the sequencer, so the dlclkp is gone.
+through every input edge. `gate_en` drives a transmission gate in the CLK pin itself, with a
+PMOS that holds its output high while it is closed. The clkbuf_2 behind it feeds the clock
+generator, and a clkbuf_1 feeds the sequencer, so the dlclkp is gone.
 
-A gate that opens or closes asynchronously can cut a clock pulse short. It opens on EN or RST_N
-rising, when clk_en is low and every sequencer register is idle or held by a synchroniser, and it
-closes on busy falling (just after a rising edge) or on RST_N falling (every register is reset).
-Only a falling edge can move, which no register uses.
+A gate that opens or closes asynchronously can make an edge of its own. The output rests high, so
+opening makes at most a falling edge, and the first rising edge the sequencer sees is a real CLK
+edge, as it was behind the dlclkp. Closing on busy falling comes just after a rising edge, while
+CLK is high, and makes no edge. Only closing on RST_N falling while CLK is low makes a rising
+edge, when every register is already held in reset and clk_en is falling.
+
+The first version held the output low instead. EN rising while CLK was high then gave the
+sequencer a rising edge a few hundred picoseconds after EN, which woke the pump one period early.
+At ss that start met the pump's known stall at start-up (n4 pulled to -0.5 V onto its well
+diodes, 1.375 to 1.378 us into the run), and pdstop at ss did not finish within its 10 minutes.
 
 | figure | before | after | run |
 |---|---|---|---|
-| v_lv_max_v, ff, 0 uA | 2.43 V (o21a) | 2.43 V (clock generator's b2 driver), 2.05 V in the new gate | cycle, ff, iload 0, schematic |
-| idd_pd_ua, ff, 0 uA | 2.545 uA | 0.977 uA | cycle, ff, iload 0, schematic |
-| idd_pd_ua with CLK stopped, ff | 1.22 uA | 1.215 uA | pdstop, ff, schematic |
+| v_lv_max_v, ff, 0 uA | 2.426 V (clock generator's b2 driver), 2.385 V in the o21a | 2.427 V (same b2 driver), 2.077 V at most in the new gate | cycle, ff, iload 0 |
+| v_lv_max_v, tt, 0 uA | 2.34 V (o21a) | see below | cycle, tt, iload 0 |
+| idd_pd_ua, ff, 0 uA | 2.545 uA | 0.976 uA | cycle, ff, iload 0 |
+| idd_pd_ua with CLK stopped, ff / ss | 1.22 / 0.60 uA | 1.216 / 0.599 uA | pdstop, ff and ss |
+| t_wake_us, ff, 0 uA | 1.90 us | 1.82 us | cycle, ff, iload 0 |
+| vout_mean_v, ff, 0 uA | 5.102 V | 5.035 V | cycle, ff, iload 0 |
+| vgs, vgb, vds of the 5 V devices, ff, 0 uA | 3.435, 3.435, 5.221 V | 3.434, 3.434, 5.212 V | cycle, ff, iload 0 |
 
-The largest pair on a 1.8 V device at ff is now in the clock generator: the boost drivers' output
-devices (b2 pulled 0.45 V below ground) and the stacks of its input latch on clk_i. These belong
-to the clock generator and stay listed in `signoff/pending` under stress_lv.
+Every figure is from the schematic. The largest pair on a 1.8 V device is now in the clock
+generator: the boost drivers' output devices (b2 pulled about 0.45 V below ground) at ff, and the
+stacks of its NOR latches and input latch. These belong to the clock generator, so stress_lv stays
+open.
