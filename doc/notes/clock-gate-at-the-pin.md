@@ -39,7 +39,7 @@ diodes, 1.375 to 1.378 us into the run), and pdstop at ss did not finish within 
 | figure | before | after | run |
 |---|---|---|---|
 | v_lv_max_v, ff, 0 uA | 2.426 V (clock generator's b2 driver), 2.385 V in the o21a | 2.427 V (same b2 driver), 2.077 V at most in the new gate | cycle, ff, iload 0 |
-| v_lv_max_v, tt, 0 uA | 2.34 V (o21a) | see below | cycle, tt, iload 0 |
+| v_lv_max_v, tt, 0 uA | 2.34 V (o21a, whole signoff run) | 2.323 V (clock generator's NOR latch), 1.926 V at most in the new gate | cycle, tt, iload 0 |
 | idd_pd_ua, ff, 0 uA | 2.545 uA | 0.976 uA | cycle, ff, iload 0 |
 | idd_pd_ua with CLK stopped, ff / ss | 1.22 / 0.60 uA | 1.216 / 0.599 uA | pdstop, ff and ss |
 | t_wake_us, ff, 0 uA | 1.90 us | 1.82 us | cycle, ff, iload 0 |
