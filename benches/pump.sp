@@ -25,6 +25,13 @@ xstart vdd 0 p1 p2 b1 b2 vstart fujel_pump
 cload vstart 0 20p
 bload vstart 0 i=20u*tanh(v(vstart)/0.2)
 
+* power-down: supply up, phases at rest and VOUT held discharged, from the operating point at 0
+xpd vddpd 0 0 0 0 0 voutpd fujel_pump
+vddpd vddpds 0 {vdd}
+rddpd vddpds vddpd 1
+vpd vpds 0 0
+rpd voutpd vpds 1
+
 * sample marks, 1.5 to 0.5 ns before each boost starts to fall (measurement only)
 vmark1 mark1 0 pulse(0 1 57.5n 0.1n 0.1n 0.8n 40n)
 vmark2 mark2 0 pulse(0 1 77.5n 0.1n 0.1n 0.8n 40n)
@@ -46,33 +53,29 @@ bvgs_start vgs_start 0 v=max(max(max(max(v(xstart.g0)-min(v(vdd),v(xstart.n1)),v
 bvgb_start vgb_start 0 v=max(max(max(max(v(xstart.g0)-v(xstart.pw0),v(xstart.g1)-v(xstart.pw1)),v(xstart.g2)-v(xstart.pw2)),v(xstart.g3)-v(xstart.pw3)),v(xstart.g4)-v(xstart.pw4))
 bvds_start vds_start 0 v=max(max(max(max(abs(v(vdd)-v(xstart.n1)),abs(v(xstart.n1)-v(xstart.n2))),abs(v(xstart.n2)-v(xstart.n3))),abs(v(xstart.n3)-v(xstart.n4))),abs(v(xstart.n4)-v(vstart)))
 
-* stress of the auxiliary, well and n5 devices (PMOS as source minus gate)
-bvgs_aux_hold vgs_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-min(v(vdd),v(xdut.g0)),v(xdut.n2)-min(v(xdut.n1),v(xdut.g1))),v(xdut.n3)-min(v(xdut.n2),v(xdut.g2))),v(xdut.n4)-min(v(xdut.n3),v(xdut.g3))),v(xdut.n5)-min(v(xdut.n4),v(xdut.g4))),v(xdut.g4)-min(v(vout),v(xdut.n5))),max(v(xdut.n1),v(xdut.dn1))-v(vdd)),max(v(vdd),v(xdut.dn1))-v(xdut.n1)),max(v(xdut.n2),v(xdut.dn2))-v(vdd)),max(v(vdd),v(xdut.dn2))-v(xdut.n2)),max(v(xdut.n3),v(xdut.dn3))-v(vdd)),max(v(vdd),v(xdut.dn3))-v(xdut.n3))
-bvgb_aux_hold vgb_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-v(xdut.pa0),v(xdut.g0)-v(xdut.pa0)),v(xdut.n2)-v(xdut.pa1)),v(xdut.g1)-v(xdut.pa1)),v(xdut.n3)-v(xdut.pa2)),v(xdut.g2)-v(xdut.pa2)),v(xdut.n4)-v(xdut.pa3)),v(xdut.g3)-v(xdut.pa3)),v(xdut.n5)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pw4)),v(xdut.dn1)-v(vdd)),v(xdut.dn1)-v(xdut.n1)),v(xdut.dn2)-v(vdd)),v(xdut.dn2)-v(xdut.n2)),v(xdut.dn3)-v(vdd)),v(xdut.dn3)-v(xdut.n3))
-bvds_aux_hold vds_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(abs(v(vdd)-v(xdut.g0)),abs(v(xdut.n1)-v(xdut.g1))),abs(v(xdut.n2)-v(xdut.g2))),abs(v(xdut.n3)-v(xdut.g3))),abs(v(xdut.n4)-v(xdut.g4))),abs(v(vout)-v(xdut.n5))),abs(v(xdut.dn1)-v(vdd))),abs(v(xdut.dn1)-v(xdut.n1))),abs(v(xdut.dn2)-v(vdd))),abs(v(xdut.dn2)-v(xdut.n2))),abs(v(xdut.dn3)-v(vdd))),abs(v(xdut.dn3)-v(xdut.n3)))
-bvgs_aux_start vgs_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-min(v(vdd),v(xstart.g0)),v(xstart.n2)-min(v(xstart.n1),v(xstart.g1))),v(xstart.n3)-min(v(xstart.n2),v(xstart.g2))),v(xstart.n4)-min(v(xstart.n3),v(xstart.g3))),v(xstart.n5)-min(v(xstart.n4),v(xstart.g4))),v(xstart.g4)-min(v(vstart),v(xstart.n5))),max(v(xstart.n1),v(xstart.dn1))-v(vdd)),max(v(vdd),v(xstart.dn1))-v(xstart.n1)),max(v(xstart.n2),v(xstart.dn2))-v(vdd)),max(v(vdd),v(xstart.dn2))-v(xstart.n2)),max(v(xstart.n3),v(xstart.dn3))-v(vdd)),max(v(vdd),v(xstart.dn3))-v(xstart.n3))
-bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-v(xstart.pa0),v(xstart.g0)-v(xstart.pa0)),v(xstart.n2)-v(xstart.pa1)),v(xstart.g1)-v(xstart.pa1)),v(xstart.n3)-v(xstart.pa2)),v(xstart.g2)-v(xstart.pa2)),v(xstart.n4)-v(xstart.pa3)),v(xstart.g3)-v(xstart.pa3)),v(xstart.n5)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pw4)),v(xstart.dn1)-v(vdd)),v(xstart.dn1)-v(xstart.n1)),v(xstart.dn2)-v(vdd)),v(xstart.dn2)-v(xstart.n2)),v(xstart.dn3)-v(vdd)),v(xstart.dn3)-v(xstart.n3))
-bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(xstart.n1)-v(xstart.g1))),abs(v(xstart.n2)-v(xstart.g2))),abs(v(xstart.n3)-v(xstart.g3))),abs(v(xstart.n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(xstart.dn1)-v(vdd))),abs(v(xstart.dn1)-v(xstart.n1))),abs(v(xstart.dn2)-v(vdd))),abs(v(xstart.dn2)-v(xstart.n2))),abs(v(xstart.dn3)-v(vdd))),abs(v(xstart.dn3)-v(xstart.n3)))
+* stress of the auxiliary, well, n5 and precharge devices
+bvgs_aux_hold vgs_aux_hold 0 v=max(max(max(max(max(max(max(max(v(xdut.n1)-min(v(vdd),v(xdut.g0)),v(xdut.n2)-min(v(xdut.n1),v(xdut.g1))),v(xdut.n3)-min(v(xdut.n2),v(xdut.g2))),v(xdut.n4)-min(v(xdut.n3),v(xdut.g3))),v(xdut.n5)-min(v(xdut.n4),v(xdut.g4))),v(xdut.g4)-min(v(vout),v(xdut.n5))),v(vdd)-v(xdut.n1)),v(vdd)-v(xdut.n2)),v(vdd)-v(xdut.n3))
+bvgb_aux_hold vgb_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-v(xdut.pa0),v(xdut.g0)-v(xdut.pa0)),v(xdut.n2)-v(xdut.pa1)),v(xdut.g1)-v(xdut.pa1)),v(xdut.n3)-v(xdut.pa2)),v(xdut.g2)-v(xdut.pa2)),v(xdut.n4)-v(xdut.pa3)),v(xdut.g3)-v(xdut.pa3)),v(xdut.n5)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pw4)),v(vdd))
+bvds_aux_hold vds_aux_hold 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xdut.g0)),abs(v(xdut.n1)-v(xdut.g1))),abs(v(xdut.n2)-v(xdut.g2))),abs(v(xdut.n3)-v(xdut.g3))),abs(v(xdut.n4)-v(xdut.g4))),abs(v(vout)-v(xdut.n5))),abs(v(xdut.n1)-v(vdd))),abs(v(xdut.n2)-v(vdd))),abs(v(xdut.n3)-v(vdd)))
+bvgs_aux_start vgs_aux_start 0 v=max(max(max(max(max(max(max(max(v(xstart.n1)-min(v(vdd),v(xstart.g0)),v(xstart.n2)-min(v(xstart.n1),v(xstart.g1))),v(xstart.n3)-min(v(xstart.n2),v(xstart.g2))),v(xstart.n4)-min(v(xstart.n3),v(xstart.g3))),v(xstart.n5)-min(v(xstart.n4),v(xstart.g4))),v(xstart.g4)-min(v(vstart),v(xstart.n5))),v(vdd)-v(xstart.n1)),v(vdd)-v(xstart.n2)),v(vdd)-v(xstart.n3))
+bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-v(xstart.pa0),v(xstart.g0)-v(xstart.pa0)),v(xstart.n2)-v(xstart.pa1)),v(xstart.g1)-v(xstart.pa1)),v(xstart.n3)-v(xstart.pa2)),v(xstart.g2)-v(xstart.pa2)),v(xstart.n4)-v(xstart.pa3)),v(xstart.g3)-v(xstart.pa3)),v(xstart.n5)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pw4)),v(vdd))
+bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(xstart.n1)-v(xstart.g1))),abs(v(xstart.n2)-v(xstart.g2))),abs(v(xstart.n3)-v(xstart.g3))),abs(v(xstart.n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(xstart.n1)-v(vdd))),abs(v(xstart.n2)-v(vdd))),abs(v(xstart.n3)-v(vdd)))
 
 * deep n-well junctions: each p-well (pw2dn) and the substrate (ps2dn) against its deep n-well, which
-* is VDD for stage 0, the higher of VDD and the input node for stages 1 to 3 and VOUT for the output stage
+* is VDD for stage 0, the input node for stages 1 to 3 and VOUT for the output stage
 bfwd0 fwd0 0 v=max(max(v(xstart.pw0),v(xstart.pa0)),0)-v(vdd)
-bfwd1 fwd1 0 v=max(max(v(xstart.pw1),v(xstart.pa1)),0)-v(xstart.dn1)
-bfwd2 fwd2 0 v=max(max(v(xstart.pw2),v(xstart.pa2)),0)-v(xstart.dn2)
-bfwd3 fwd3 0 v=max(max(v(xstart.pw3),v(xstart.pa3)),0)-v(xstart.dn3)
+bfwd1 fwd1 0 v=max(max(v(xstart.pw1),v(xstart.pa1)),0)-v(xstart.n1)
+bfwd2 fwd2 0 v=max(max(v(xstart.pw2),v(xstart.pa2)),0)-v(xstart.n2)
+bfwd3 fwd3 0 v=max(max(v(xstart.pw3),v(xstart.pa3)),0)-v(xstart.n3)
 bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(vstart)
 bfwd fwd 0 v=max(max(max(max(v(fwd0),v(fwd1)),v(fwd2)),v(fwd3)),v(fwd4))
-bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.dn1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.dn2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.dn3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(vout))
-
-* the deep n-well switches' own p+ junctions, from n1 to n3 and VDD into the well they choose, once
-* the supply is up (during its 20 ns ramp VDD leads the wells through them)
-bpplus pplus 0 v=max(max(max(v(xstart.n1)-v(xstart.dn1),v(xstart.n2)-v(xstart.dn2)),v(xstart.n3)-v(xstart.dn3)),v(vdd)-min(min(v(xstart.dn1),v(xstart.dn2)),v(xstart.dn3)))
+bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.n1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.n2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.n3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(vout))
 
 .tran 0.1n 4u
 
 .control
 set num_threads=1
-save i(vhold) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold) v(pplus) v(vgs_aux_hold) v(vgb_aux_hold) v(vds_aux_hold) v(vgs_aux_start) v(vgb_aux_start) v(vds_aux_start)
+save i(vhold) i(vpd) v(vstart) v(boost0) v(boost1) v(boost2) v(boost3) v(boost4) v(vgs_hold) v(vgb_hold) v(vds_hold) v(vgs_last) v(vds_last) v(vgs_start) v(vgb_start) v(vds_start) v(fwd) v(fwd0) v(fwd1) v(fwd2) v(fwd3) v(fwd4) v(fwd_hold) v(vgs_aux_hold) v(vgb_aux_hold) v(vds_aux_hold) v(vgs_aux_start) v(vgb_aux_start) v(vds_aux_start)
 run
 
 * open-loop current into the held 5.0 V
@@ -103,7 +106,13 @@ meas tran dnw_fwd_stage2_v max v(fwd2)
 meas tran dnw_fwd_stage3_v max v(fwd3)
 meas tran dnw_fwd_stage4_v max v(fwd4)
 meas tran dnw_fwd_hold_v max v(fwd_hold)
-meas tran dnw_switch_fwd_max_v max v(pplus) from=30n to=4u
+
+* current from VDD into a discharged VOUT in power-down
+meas tran ipd avg i(vpd) from=3u to=4u
+if ipd ne 0
+  let ipd_na = ipd * 1e9
+  echo "ipd_na = $&ipd_na"
+end
 
 * stress over both instances
 meas tran vgs_max max v(vgs_hold)

@@ -161,15 +161,15 @@ C {lab_pin.sym} 1120 390 0 0 {name=l88 sig_type=std_logic lab=n1}
 T {keeps the well node stiff} 1080 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 700 540 0 0 {name=Dpw1 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l89 sig_type=std_logic lab=pw1}
-C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=n1}
 T {main p-well} 660 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 840 540 0 0 {name=Dpa1 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 840 570 0 0 {name=l91 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=n1}
 T {aux p-well} 800 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=dn1}
+C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=n1}
 T {deep n-well} 940 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 540 0 0 {name=Cp2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1120 510 0 0 {name=l95 sig_type=std_logic lab=n2}
@@ -245,15 +245,15 @@ C {lab_pin.sym} 1820 390 0 0 {name=l137 sig_type=std_logic lab=n2}
 T {keeps the well node stiff} 1780 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1400 540 0 0 {name=Dpw2 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l138 sig_type=std_logic lab=pw2}
-C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=n2}
 T {main p-well} 1360 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1540 540 0 0 {name=Dpa2 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 1540 570 0 0 {name=l140 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=n2}
 T {aux p-well} 1500 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 1680 570 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=dn2}
+C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=n2}
 T {deep n-well} 1640 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 540 0 0 {name=Cp3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 510 0 0 {name=l144 sig_type=std_logic lab=n3}
@@ -300,17 +300,11 @@ C {lab_pin.sym} 2360 180 0 0 {name=l169 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2400 210 0 0 {name=l170 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 2400 180 0 0 {name=l171 sig_type=std_logic lab=pa3}
 T {well switch, minimum} 2340 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2520 180 0 0 {name=Mpre3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
-C {lab_pin.sym} 2540 150 0 0 {name=l172 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2500 180 0 0 {name=l173 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2540 210 0 0 {name=l174 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 2540 180 0 0 {name=l175 sig_type=std_logic lab=pa3}
-T {start-up only, minimum} 2480 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2660 180 0 0 {name=Rbleed3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2660 150 0 0 {name=l176 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 2640 180 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 2620 225 0 0 0.2 0.2 {}
+T {to the p-well, the lower of n3 and n4, so this switch is off at rest even with n4 below n3 in power-down} 2620 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
@@ -329,15 +323,15 @@ C {lab_pin.sym} 2520 390 0 0 {name=l186 sig_type=std_logic lab=n3}
 T {keeps the well node stiff} 2480 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2100 540 0 0 {name=Dpw3 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l187 sig_type=std_logic lab=pw3}
-C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=n3}
 T {main p-well} 2060 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2240 540 0 0 {name=Dpa3 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 2240 570 0 0 {name=l189 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=n3}
 T {aux p-well} 2200 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 2380 570 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=dn3}
+C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=n3}
 T {deep n-well} 2340 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 540 0 0 {name=Cp4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2520 510 0 0 {name=l193 sig_type=std_logic lab=n4}
@@ -384,17 +378,11 @@ C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 210 0 0 {name=l219 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 3100 180 0 0 {name=l220 sig_type=std_logic lab=pa4}
 T {well switch, minimum} 3040 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3220 180 0 0 {name=Mpre4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
-C {lab_pin.sym} 3240 150 0 0 {name=l221 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 3200 180 0 0 {name=l222 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 3240 210 0 0 {name=l223 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 3240 180 0 0 {name=l224 sig_type=std_logic lab=pa4}
-T {start-up only, minimum} 3180 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 180 0 0 {name=Rbleed4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 3320 225 0 0 0.2 0.2 {}
+T {to the p-well, the lower of n4 and VOUT, so a discharged VOUT sees no diode from n4} 3320 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}
@@ -427,60 +415,31 @@ C {capa.sym} 3360 540 0 0 {name=Cw5 m=1 value=4f}
 C {lab_pin.sym} 3360 510 0 0 {name=l242 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 3360 570 0 0 {name=l243 sig_type=std_logic lab=VSS}
 T {wire load estimate} 3320 585 0 0 0.2 0.2 {}
-T {Stage 0 has its deep n-well on VDD. Stages 1 to 3 have theirs on the higher of VDD and the input node, because} 0 900 0 0 0.2 0.2 {}
-T {every input node dips below ground in the first periods of a wake-up. The output stage has its deep n-well on VOUT,} 0 925 0 0 0.2 0.2 {}
-T {which never falls below ground, and both its p-wells are switched below VOUT. No tie is a DC path from VDD to VOUT.} 0 950 0 0 0.2 0.2 {}
-T {Cmid and Cwell give every p-well a low impedance to its input node (VOUT in the output stage). The kit pw2dn model} 0 985 0 0 0.2 0.2 {}
-T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 1010 0 0 0.2 0.2 {}
-T {junction loses its equation to rounding and stops the simulation.} 0 1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 720 0 0 {name=Mdna1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 720 690 0 0 {name=l301 sig_type=std_logic lab=n1}
+T {Stage 0 has its deep n-well on VDD. Stages 1 to 3 have theirs on the input node, which Mpc1 to Mpc3 precharge from VDD} 0 900 0 0 0.2 0.2 {}
+T {so that it stays above ground when it dumps into an empty next stage at wake-up. The output stage has its deep n-well on VOUT,} 0 925 0 0 0.2 0.2 {}
+T {which never falls below ground, and both its p-wells are switched below VOUT. The gates of stages 3 and 4 bleed to their} 0 950 0 0 0.2 0.2 {}
+T {p-wells, so no chain of diode-connected switches runs from the precharged n3 to a discharged VOUT in power-down.} 0 975 0 0 0.2 0.2 {}
+T {Cmid and Cwell give every p-well a low impedance to its input node (VOUT in the output stage). The kit pw2dn model} 0 1010 0 0 0.2 0.2 {}
+T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 1035 0 0 0.2 0.2 {}
+T {junction loses its equation to rounding and stops the simulation.} 0 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 720 0 0 {name=Mpc1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 720 690 0 0 {name=l301 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 720 0 0 {name=l302 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 750 0 0 {name=l303 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 720 720 0 0 {name=l304 sig_type=std_logic lab=dn1}
-T {deep n-well to n1 while n1 is above VDD, minimum} 660 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 720 0 0 {name=Mdnb1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 860 690 0 0 {name=l305 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 720 0 0 {name=l306 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 860 750 0 0 {name=l307 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 860 720 0 0 {name=l308 sig_type=std_logic lab=dn1}
-T {deep n-well to VDD while n1 dips at wake-up, minimum} 800 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 720 0 0 {name=Cdn1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 980 690 0 0 {name=l309 sig_type=std_logic lab=dn1}
-C {lab_pin.sym} 980 750 0 0 {name=l310 sig_type=std_logic lab=n1}
-T {carries the deep n-well up with n1 through the dead band of its switches} 940 815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 720 0 0 {name=Mdna2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 690 0 0 {name=l311 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 750 0 0 {name=l303 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 720 720 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {precharges n1 to VDD less a threshold before the clock starts and catches its dips at wake-up, W = 8 for stage 3 at ss} 660 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 720 0 0 {name=Mpc2 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 0 {name=l311 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 720 0 0 {name=l312 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 750 0 0 {name=l313 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1420 720 0 0 {name=l314 sig_type=std_logic lab=dn2}
-T {deep n-well to n2 while n2 is above VDD, minimum} 1360 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 720 0 0 {name=Mdnb2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1560 690 0 0 {name=l315 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 720 0 0 {name=l316 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1560 750 0 0 {name=l317 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1560 720 0 0 {name=l318 sig_type=std_logic lab=dn2}
-T {deep n-well to VDD while n2 dips at wake-up, minimum} 1500 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 720 0 0 {name=Cdn2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 690 0 0 {name=l319 sig_type=std_logic lab=dn2}
-C {lab_pin.sym} 1680 750 0 0 {name=l320 sig_type=std_logic lab=n2}
-T {carries the deep n-well up with n2 through the dead band of its switches} 1640 815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 720 0 0 {name=Mdna3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2120 690 0 0 {name=l321 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 1420 750 0 0 {name=l313 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1420 720 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {precharges n2 as Mpc1, in the substrate outside the deep n-wells} 1360 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 720 0 0 {name=Mpc3 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 690 0 0 {name=l321 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 720 0 0 {name=l322 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 750 0 0 {name=l323 sig_type=std_logic lab=dn3}
-C {lab_pin.sym} 2120 720 0 0 {name=l324 sig_type=std_logic lab=dn3}
-T {deep n-well to n3 while n3 is above VDD, minimum} 2060 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 720 0 0 {name=Mdnb3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2260 690 0 0 {name=l325 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 720 0 0 {name=l326 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2260 750 0 0 {name=l327 sig_type=std_logic lab=dn3}
-C {lab_pin.sym} 2260 720 0 0 {name=l328 sig_type=std_logic lab=dn3}
-T {deep n-well to VDD while n3 dips at wake-up, minimum} 2200 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 720 0 0 {name=Cdn3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2380 690 0 0 {name=l329 sig_type=std_logic lab=dn3}
-C {lab_pin.sym} 2380 750 0 0 {name=l330 sig_type=std_logic lab=n3}
-T {carries the deep n-well up with n3 through the dead band of its switches} 2340 815 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 750 0 0 {name=l323 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2120 720 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {precharges n3 as Mpc1, reverse biased once n3 is pumped above VDD} 2060 765 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 720 0 0 {name=Mfol4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 690 0 0 {name=l331 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 2780 720 0 0 {name=l332 sig_type=std_logic lab=g4}

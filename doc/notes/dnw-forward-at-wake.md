@@ -4,6 +4,8 @@ In the cycle runs on the schematic at tt the last stage's substrate to deep n-we
 1.41 us, in the first pump periods after clk_en rises. n4 dumps its charge into the empty VOUT,
 and p2 falling then pulls n4 below ground, where the deep n-well tied to n4 clamps it. This was listed in `signoff/pending`.
 
-The output stage's deep n-well is now tied to VOUT and those of stages 1 to 3 to the higher of VDD
-and their input node (see the note on overlapping phases). The pump bench's start-up from 0 V then
-gives at most 0.10 V forward at ss and 0.11 V at tt (schematic). The cycle bench has not been rerun.
+The output stage's deep n-well is now tied to VOUT. Those of stages 1 to 3 are on their input
+nodes, which diodes from VDD (Mpc1 to Mpc3) precharge before the clock starts, and the gates of
+stages 3 and 4 bleed to their p-wells so that the diodes open no path into a discharged VOUT (see
+the note on the pump node precharge). The pump bench's start-up from 0 V then gives at most 0.153 V
+forward at ss, 0.104 V at tt and 0.089 V at ff (schematic). The cycle bench has not been rerun.

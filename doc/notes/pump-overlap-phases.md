@@ -74,7 +74,10 @@ finished, where 7 of 20 had stalled before. They gave -1.85 to -1.28 uA, because
 generator in the tree still makes non-overlapping main phases and this pump needs the overlap.
 open_loop therefore waits for the new clock generator.
 
-## Open: forward bias inside the deep n-well switches
+## Forward bias inside the deep n-well switches
+
+The well selectors described here and in the section on wake-up were replaced by precharge diodes
+on n1 to n3 (see the note on the pump node precharge), which closed this point.
 
 The deep n-well switches of stages 1 to 3 carry junctions of their own. Their p+ diffusions on
 VDD and on n1 to n3 sit in the well they choose, and the pump bench's dnw_switch_fwd_max_v takes
