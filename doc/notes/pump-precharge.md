@@ -64,7 +64,9 @@ precharge diodes, whose drain-source voltage is n3 less VDD.
 | vgs_max_v, vgb_max_v, vds_max_v (transfer switches) | 2.10, 3.21, 4.18 | 1.93, 2.92, 4.18 | 2.16, 3.41, 4.19 |
 | vgs_aux_max_v, vgb_aux_max_v, vds_aux_max_v | 3.11, 3.12, 4.60 | 2.85, 2.85, 4.70 | 3.39, 3.41, 4.52 |
 
-MM_TEXT
+Twenty mismatch samples of the pump bench at ss (build/sim-pump-mm, schematic at f00e5a7) all
+finished in the usual time and gave 54.39 to 54.48 uA, a weakest drive of 1.06 V, a start-up of
+1.51 us and dnw_fwd_max_v of 0.148 to 0.157 V.
 
 The cycle bench has not been rerun. It starts the clock from the power-down operating point with
 the supply already up, so every node is precharged before the first phase, which is easier than
