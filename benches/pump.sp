@@ -62,14 +62,14 @@ bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(x
 bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(xstart.n1)-v(xstart.g1))),abs(v(xstart.n2)-v(xstart.g2))),abs(v(xstart.n3)-v(xstart.g3))),abs(v(xstart.n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(xstart.n1)-v(vdd))),abs(v(xstart.n2)-v(vdd))),abs(v(xstart.n3)-v(vdd)))
 
 * deep n-well junctions: each p-well (pw2dn) and the substrate (ps2dn) against its deep n-well, which
-* is VDD for stage 0, the input node for stages 1 to 3 and VOUT for the output stage
+* is VDD for stage 0 and the input node for stages 1 to 4
 bfwd0 fwd0 0 v=max(max(v(xstart.pw0),v(xstart.pa0)),0)-v(vdd)
 bfwd1 fwd1 0 v=max(max(v(xstart.pw1),v(xstart.pa1)),0)-v(xstart.n1)
 bfwd2 fwd2 0 v=max(max(v(xstart.pw2),v(xstart.pa2)),0)-v(xstart.n2)
 bfwd3 fwd3 0 v=max(max(v(xstart.pw3),v(xstart.pa3)),0)-v(xstart.n3)
-bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(vstart)
+bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(xstart.n4)
 bfwd fwd 0 v=max(max(max(max(v(fwd0),v(fwd1)),v(fwd2)),v(fwd3)),v(fwd4))
-bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.n1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.n2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.n3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(vout))
+bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.n1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.n2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.n3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(xdut.n4))
 
 .tran 0.1n 4u
 

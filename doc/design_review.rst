@@ -39,8 +39,9 @@ First review
      - CLK reaches the sequencer in power-down, and about 15 flops draw about 10 uA that no figure
        contains.
      - high
-     - The sequencer's clock passes a ``sky130_fd_sc_hd__dlclkp_1`` at transistor level, enabled by
-       an ``o21a`` cell while RST_N and (EN or busy).
+     - CLK passes a transmission gate at its pin, at transistor level, which is open only while
+       RST_N and (EN or busy), so neither the sequencer nor the clock generator is clocked in
+       settled power-down (see F3 and F4 below).
      - ``pd_current`` (cycle, ff). The sequencer's own power from the flow bench is not built yet
        and is listed in ``signoff/pending``.
    * - R4
@@ -123,3 +124,106 @@ Second review
      - iopen connects ``fujel_div`` switched on and ``fujel_dis`` switched off to VOUT, and
        reports only the current into the held 5.0 V source.
      - ``open_loop`` (iopen)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read at its landing, and the revised clock order was read again
+before the repairs. Figures below are from the schematic, and each names its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - p1 and p2 did not overlap, so each auxiliary transistor released its transfer gate at the
+       input node's low level and Cblnc took half of every boost. About 0.8 V of gate drive at
+       ss and 6 uA into 5.0 V (iopen).
+     - high
+     - The main phases overlap high at each swap and each boost lies where its own main phase
+       alone is high. Cblnc is 4 by 4 um, the auxiliary transistor 10 um wide, and the boost
+       capacitor 12 by 12 um. The pump bench at ss gives 54.5 uA with bench phases and a
+       smallest boosted drive of 1.07 V on the inner stages.
+     - ``open_loop`` (iopen, ss, 20 samples); ``phase_overlap``, ``phase_boost_inside`` and
+       ``phase_rest_low`` (clkphase, every corner); ``vgs_boost_min0_v`` to
+       ``vgs_boost_min4_v`` printed by the pump bench at every corner
+   * - F2
+     - The schematics were typed out by Python scripts and a test held each to its script, so an
+       edit in xschem was overwritten.
+     - high
+     - The scripts, their test and their make target are gone. The .sch files are the sources.
+     - Reading the tree: no script writes a schematic.
+   * - F3
+     - The node between the series PMOS of the ``o21a`` that enabled the sequencer's clock gate
+       floated when EN rose while ``busy`` was high, and reached 2.43 V at ff.
+     - high
+     - The enable RST_N and (EN or ``busy``) is built from two transmission gates, each backed by
+       a holding device on the same control signal, so no node is ever left floating.
+     - ``stress_lv`` (cycle, every corner)
+   * - F4
+     - CLK toggled the pin receiver and the clock generator's input latch in power-down,
+       2.545 uA at ff and 85 C.
+     - high
+     - A transmission gate at the CLK pin, enabled by the same RST_N and (EN or ``busy``), holds
+       its output high when closed, so nothing behind it toggles. Opening it never makes a
+       rising edge.
+     - ``pd_current`` (cycle, ff), ``pd_clock_stopped_current`` (pdstop, ff and ss)
+   * - F5
+     - At wake-up each pump node dumped into an empty next stage and dipped below ground when its
+       phase fell, and the last stage's deep n-well conducted 0.5 to 0.6 V to the substrate.
+     - high
+     - Diode-connected g5v0d10v5 NMOS precharge n1 to n4 from VDD, and the deep n-wells of
+       stages 1 to 4 are tied to their input nodes. A deep n-well on VOUT could not follow the
+       discharge switch and stopped a cycle run. The output switch's gate bleeds to its p-well, so
+       no chain of diodes leads from VDD into a discharged VOUT. Cycle runs give at most 0.22 V
+       forward (ff, 0 uA).
+     - ``dnw_forward`` (cycle, 0 and 20 uA, every corner), ``dnw_fwd_max_v`` and ``ipd_na``
+       printed by the pump bench
+   * - F6
+     - Seven iopen samples and one cycle sample at tt stalled ngspice at start-up, so
+       ``open_loop`` and ``reg_window_mismatch`` had no figure.
+     - medium
+     - STALL_FIX
+     - ``open_loop`` (iopen, 20 samples), ``reg_window_mismatch`` (cycle, 10 samples)
+   * - F7
+     - One cycle run took 4.5 minutes alone and 8 to 9 minutes with eight side by side, because
+       ``.tran 0.1n`` held ngspice to 0.1 ns steps.
+     - medium
+     - STEP_FIX
+     - The run times in the README
+   * - V1
+     - The output switch's auxiliary gate is VOUT, which does not swing, so its gate was carried
+       only to VOUT less a threshold (0.12 V of drive at ss with the overlap).
+     - high
+     - The auxiliary gate of the output switch sits on n5, a small node pumped by p1 and reset to
+       VOUT during each b2 boost, so g4 is carried up with n4 as in the inner stages (1.39 V of
+       drive at ss).
+     - ``vgs_boost_min4_v`` (pump bench, every corner), ``open_loop`` (iopen)
+   * - V2
+     - The precharge stops a threshold below the output node, so the drive at the end of a
+       transfer is about beta·VDD + s - 2·Vt, which mismatch can take away.
+     - high
+     - The boost capacitor dominates the gate node, and the overlap is counted between the 90%
+       points of the edges. The smallest drive over 20 mismatch samples at ss is 1.06 V.
+     - ``vgs_boost_min0_v`` to ``vgs_boost_min3_v`` (pump bench), ``open_loop`` (iopen, 20
+       samples), ``phase_overlap`` (clkphase)
+   * - V3
+     - A 0.6 pF boost capacitor made the gate node a fifth of Cp, and it rode on the pump node
+       through each swing.
+     - medium
+     - The boost capacitor is 12 by 12 um, near a tenth of Cp, which gave 6.5 uA more at ss
+       than 17.3 by 17.3 um.
+     - ``open_loop`` (iopen)
+   * - V4
+     - Main phases resting high would pull n3 and n4 below ground at the first edge of a wake-up
+       and leave n4 above VOUT after a stop.
+     - high
+     - Every phase is gated low by ``run`` when the clock stops, and after a start only the
+       phase of the first window rises, so the first window has no overlap before it.
+     - ``phase_rest_low`` (clkphase, every corner) and the planted fault
+       ``tests/faults/clkgen_rest_high.patch``; ``dnw_forward`` (cycle)

@@ -300,11 +300,17 @@ C {lab_pin.sym} 2360 180 0 0 {name=l169 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2400 210 0 0 {name=l170 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 2400 180 0 0 {name=l171 sig_type=std_logic lab=pa3}
 T {well switch, minimum} 2340 225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2520 180 0 0 {name=Mpre3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {lab_pin.sym} 2540 150 0 0 {name=l172 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2500 180 0 0 {name=l173 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2540 210 0 0 {name=l174 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 2540 180 0 0 {name=l175 sig_type=std_logic lab=pa3}
+T {start-up only, minimum} 2480 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2660 180 0 0 {name=Rbleed3 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2660 150 0 0 {name=l176 sig_type=std_logic lab=g3}
-C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=pw3}
+C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2640 180 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {to the p-well, the lower of n3 and n4, so this switch is off at rest even with n4 below n3 in power-down} 2620 225 0 0 0.2 0.2 {}
+T {returns a trapped boost to the input node when the clock stops; to n3, not to the p-well, because in power-down n3 and n4 fall together with both well switches off, and a bleed into the p-well would forward its junction} 2620 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
@@ -393,33 +399,33 @@ C {lab_pin.sym} 2940 390 0 0 {name=l231 sig_type=std_logic lab=p2}
 T {small, so Caux dominates the gate node} 2900 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 360 0 0 {name=Cmid4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3080 330 0 0 {name=l232 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=n4}
 T {keeps the well node stiff} 3040 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 360 0 0 {name=Cwell4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 0 {name=l234 sig_type=std_logic lab=pa4}
-C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=n4}
 T {keeps the well node stiff} 3180 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2800 540 0 0 {name=Dpw4 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
 C {lab_pin.sym} 2800 570 0 0 {name=l236 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=n4}
 T {main p-well} 2760 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2940 540 0 0 {name=Dpa4 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
 C {lab_pin.sym} 2940 570 0 0 {name=l238 sig_type=std_logic lab=pa4}
-C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=n4}
 T {aux p-well} 2900 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
 C {lab_pin.sym} 3080 570 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=n4}
 T {deep n-well} 3040 585 0 0 0.2 0.2 {}
 C {capa.sym} 3360 540 0 0 {name=Cw5 m=1 value=4f}
 C {lab_pin.sym} 3360 510 0 0 {name=l242 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 3360 570 0 0 {name=l243 sig_type=std_logic lab=VSS}
 T {wire load estimate} 3320 585 0 0 0.2 0.2 {}
-T {Stage 0 has its deep n-well on VDD. Stages 1 to 3 have theirs on the input node, which Mpc1 to Mpc3 precharge from VDD} 0 900 0 0 0.2 0.2 {}
-T {so that it stays above ground when it dumps into an empty next stage at wake-up. The output stage has its deep n-well on VOUT,} 0 925 0 0 0.2 0.2 {}
-T {which never falls below ground, and both its p-wells are switched below VOUT. The gates of stages 3 and 4 bleed to their} 0 950 0 0 0.2 0.2 {}
-T {p-wells, so no chain of diode-connected switches runs from the precharged n3 to a discharged VOUT in power-down.} 0 975 0 0 0.2 0.2 {}
-T {Cmid and Cwell give every p-well a low impedance to its input node (VOUT in the output stage). The kit pw2dn model} 0 1010 0 0 0.2 0.2 {}
+T {Stage 0 has its deep n-well on VDD. Stages 1 to 4 have theirs on the input node, which Mpc1 to Mpc4 precharge from VDD} 0 900 0 0 0.2 0.2 {}
+T {so that it stays above ground when it dumps into an empty next stage at wake-up. VOUT ties no deep n-well, because the} 0 925 0 0 0.2 0.2 {}
+T {discharge switch takes it down faster than a p-well can follow. The output switch's gate bleeds to its p-well, the} 0 950 0 0 0.2 0.2 {}
+T {lower of n4 and VOUT, so no diode-connected switch runs from the precharged n4 to a discharged VOUT in power-down.} 0 975 0 0 0.2 0.2 {}
+T {Cmid and Cwell give every p-well a low impedance to its input node. The kit pw2dn model} 0 1010 0 0 0.2 0.2 {}
 T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 1035 0 0 0.2 0.2 {}
 T {junction loses its equation to rounding and stops the simulation.} 0 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 720 0 0 {name=Mpc1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -450,3 +456,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 720 0 0 {name=C5 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 2940 690 0 0 {name=l335 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2940 750 0 0 {name=l336 sig_type=std_logic lab=p1}
 T {n5 swings a phase above VOUT, so the aux gate rises in the overlap as in the inner stages} 2900 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 720 0 0 {name=Mpc4 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3100 690 0 0 {name=l400 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3060 720 0 0 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3100 750 0 0 {name=l402 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 3100 720 0 0 {name=l403 sig_type=std_logic lab=VSS}
+T {precharges n4 as Mpc1; g4 bleeds to pw4, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}

@@ -63,9 +63,9 @@ input) turns phase_rest_low into a miss, and the faults check of the same run pa
 
 | cell | source | function |
 |---|---|---|
-| fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, sequencer clock gate, sequencer bridges and output cells, the five blocks |
-| fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with delay chains, tapered drivers for p1, p2, b1, b2 |
-| fujel_pump | `xschem/fujel_pump.sch` | four charge-transfer stages with boosted gates, switched bulks and the kit's well diodes |
+| fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells, the five blocks |
+| fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2 |
+| fujel_pump | `xschem/fujel_pump.sch` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4 and the kit's well diodes, and an output switch whose auxiliary gate sits on a small pumped node n5 |
 | fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
 | fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
 | fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
@@ -74,7 +74,9 @@ input) turns phase_rest_low into a miss, and the faults check of the same run pa
 The schematics are the sources, edited in xschem or as text. The sequencer runs in ngspice through
 d_cosim, compiled by Verilator from `rtl/fujel_seq.sv` behind `rtl/fujel_seq_cosim.v`, which gives
 d_cosim one input vector and one output vector. Its pins pass sky130_fd_sc_hd cells at transistor
-level, and its clock passes a sky130_fd_sc_hd__dlclkp_1 enabled by RST_N and (EN or busy).
+level. CLK passes a transmission gate at its pin that is open only while RST_N and (EN or busy),
+so nothing behind the pin toggles in settled power-down. The enable is built from transmission
+gates with holding devices, so none of its nodes is ever left floating.
 
 ## Benches
 

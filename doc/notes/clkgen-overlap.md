@@ -22,8 +22,9 @@ and p2 is its mirror with gclk_b. The terms work as follows:
 | gclk or p1s | p1 may rise only while gclk is high, and then holds itself, so after a stop only the phase of the first window rises |
 | b1s (two stages) | p1 stays up until b1 is down, also at a stop |
 
-Latch n1 rises once gclk is high and p1 is sensed high through three L = 1 inverters (p1_lo), so p2
-falls only after p1 is up. The inverter from n2 to the p1 gate has its NMOS at L = 0.5, which
+Latch n1 rises once gclk is high and p1 is sensed high through three inverters (p1_lo), so p2
+falls only after p1 is up. The sense inverters are at L = 0.5 with 12.5 fF on every node, which
+replaced the first L = 1 chains (see clkgen-lv-stress.md). The inverter from n2 to the p1 gate has its NMOS at L = 0.5, which
 delays the fall of p1 and adds to the overlap. b1 is n1 and p2 sensed low through three stages
 (p2_lo), so b1 rises after p2 is down and falls with n1, and p2 then waits for b1_lo.
 
@@ -32,6 +33,9 @@ falls with its latch, and each main phase falls once its own boost is down. The 
 after every start has no overlap before it (no lead-in).
 
 ## Results
+
+The figures below are those of the first version with L = 1 sense chains. clkgen-lv-stress.md
+gives the current ones.
 
 Bench clkphase on the schematic, with 6.5 pF on p1 and p2 and 2.5 pF on b1 and b2
 (cap_mim_m3_1), one corner a run:

@@ -9,3 +9,7 @@ nodes, which diodes from VDD (Mpc1 to Mpc3) precharge before the clock starts, a
 stages 3 and 4 bleed to their p-wells so that the diodes open no path into a discharged VOUT (see
 the note on the pump node precharge). The pump bench's start-up from 0 V then gives at most 0.153 V
 forward at ss, 0.104 V at tt and 0.089 V at ff (schematic). The cycle bench has not been rerun.
+
+The output stage's deep n-well later moved to n4, precharged by Mpc4, because a deep n-well on
+VOUT could not follow the discharge switch (see the note on the output stage deep n-well and the
+stage 3 bleed, which gives the cycle figures at tt, ss and ff).

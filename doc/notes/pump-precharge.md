@@ -71,3 +71,9 @@ finished in the usual time and gave 54.39 to 54.48 uA, a weakest drive of 1.06 V
 The cycle bench has not been rerun. It starts the clock from the power-down operating point with
 the supply already up, so every node is precharged before the first phase, which is easier than
 the pump bench's start 21 ns after a 20 ns supply ramp.
+
+## Later change
+
+The output stage's deep n-well on VOUT and the stage 3 bleed to pw3 each stopped a cycle run. The
+deep n-well of stage 4 is now on n4 with a fourth precharge diode Mpc4, and Rbleed3 and Mpre3 are
+back on n3; see the note on the output stage deep n-well and the stage 3 bleed.
