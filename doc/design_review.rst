@@ -147,8 +147,8 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - high
      - The main phases overlap high at each swap and each boost lies where its own main phase
        alone is high. Cblnc is 4 by 4 um, the auxiliary transistor 10 um wide, and the boost
-       capacitor 12 by 12 um. The pump bench at ss gives 54.5 uA with bench phases and a
-       smallest boosted drive of 1.07 V on the inner stages.
+       capacitor 12 by 12 um. The pump bench at ss gives 54.4 uA with bench phases and a
+       smallest boosted drive of 1.10 V on the inner stages (1.59 V on the output switch).
      - ``open_loop`` (iopen, ss, 20 samples); ``phase_overlap``, ``phase_boost_inside`` and
        ``phase_rest_low`` (clkphase, every corner); ``vgs_boost_min0_v`` to
        ``vgs_boost_min4_v`` printed by the pump bench at every corner
@@ -188,14 +188,22 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - Seven iopen samples and one cycle sample at tt stalled ngspice at start-up, so
        ``open_loop`` and ``reg_window_mismatch`` had no figure.
      - medium
-     - STALL_FIX
+     - The step collapsed where n4 was pulled below ground onto its deep n-well junction at
+       start-up (1.375 us into a run at ss), in the combined library's ps2dn subcircuit with its
+       picoohm series resistance. The wells use the kit's ngspice diode models, and the precharge
+       diodes on n1 to n4 (F5) keep every pump node above ground at wake-up. The samples and
+       limits are unchanged.
      - ``open_loop`` (iopen, 20 samples), ``reg_window_mismatch`` (cycle, 10 samples)
    * - F7
      - One cycle run took 4.5 minutes alone and 8 to 9 minutes with eight side by side, because
        ``.tran 0.1n`` held ngspice to 0.1 ns steps.
      - medium
-     - STEP_FIX
-     - The run times in the README
+     - A largest step of 0.25 and 0.5 ns holds every figure at tt within 1% of its limit window,
+       but not at ss with 20 uA (mean 24 mV higher, supply current 10 uA lower), where a 0.05 ns
+       run agrees with the 0.1 ns one. The deck keeps 0.1 ns and saves only the device terminals
+       that the figures read.
+     - The run times in the README and the comparison in the note on the largest step of the
+       cycle deck
    * - V1
      - The output switch's auxiliary gate is VOUT, which does not swing, so its gate was carried
        only to VOUT less a threshold (0.12 V of drive at ss with the overlap).
