@@ -462,3 +462,8 @@ C {lab_pin.sym} 3060 720 0 0 {name=l401 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3100 750 0 0 {name=l402 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 720 0 0 {name=l403 sig_type=std_logic lab=VSS}
 T {precharges n4 as Mpc1; g4 bleeds to pw4, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3220 720 0 0 {name=Rwell4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3220 690 0 0 {name=l404 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 3220 750 0 0 {name=l405 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 3200 720 0 0 {name=l406 sig_type=std_logic lab=VSS}
+T {about 400 kOhm: gives pw4 a path to VOUT when n4 and VOUT are within a threshold and both well switches are off, as after a power-down; Rbleed4 otherwise charged the floating well 0.3 V above n4 and VOUT at ss and stopped the simulation. Costs about 2 uA back into n4 while p2 is low} 3180 790 0 0 0.2 0.2 {}
