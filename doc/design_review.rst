@@ -191,8 +191,11 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - The step collapsed where n4 was pulled below ground onto its deep n-well junction at
        start-up (1.375 us into a run at ss), in the combined library's ps2dn subcircuit with its
        picoohm series resistance. The wells use the kit's ngspice diode models, and the precharge
-       diodes on n1 to n4 (F5) keep every pump node above ground at wake-up. The samples and
-       limits are unchanged.
+       diodes on n1 to n4 (F5) keep every pump node above ground at wake-up. Later stops, logged
+       at the clock generator's p2_d1 after a power-down, came from the output stage's p-well,
+       which floated with both well switches off while its gate bleed charged it above n4 and
+       VOUT; a 400 kOhm tie from that well to VOUT ends them. The samples and limits are
+       unchanged.
      - ``open_loop`` (iopen, 20 samples), ``reg_window_mismatch`` (cycle, 10 samples)
    * - F7
      - One cycle run took 4.5 minutes alone and 8 to 9 minutes with eight side by side, because

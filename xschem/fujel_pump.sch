@@ -384,11 +384,11 @@ C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 210 0 0 {name=l219 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 3100 180 0 0 {name=l220 sig_type=std_logic lab=pa4}
 T {well switch, minimum} 3040 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3360 180 0 0 {name=Rbleed4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3360 180 0 0 {name=Rbleed4 L=800 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
-C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=pw4}
+C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {to the p-well, the lower of n4 and VOUT, so a discharged VOUT sees no diode from n4} 3320 225 0 0 0.2 0.2 {}
+T {about 6 MOhm to VSS, under 1 uA at 5 V: g4 falls below both n4 and VOUT when the clock stops, so a discharged VOUT sees no diode from n4, and no floating p-well is charged by the bleed} 3320 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}
@@ -462,8 +462,3 @@ C {lab_pin.sym} 3060 720 0 0 {name=l401 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3100 750 0 0 {name=l402 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 720 0 0 {name=l403 sig_type=std_logic lab=VSS}
 T {precharges n4 as Mpc1; g4 bleeds to pw4, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3220 720 0 0 {name=Rwell4 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3220 690 0 0 {name=l404 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 3220 750 0 0 {name=l405 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 3200 720 0 0 {name=l406 sig_type=std_logic lab=VSS}
-T {about 400 kOhm: gives pw4 a path to VOUT when n4 and VOUT are within a threshold and both well switches are off, as after a power-down; Rbleed4 otherwise charged the floating well 0.3 V above n4 and VOUT at ss and stopped the simulation. Costs about 2 uA back into n4 while p2 is low} 3180 790 0 0 0.2 0.2 {}
