@@ -179,9 +179,8 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - high
      - Diode-connected g5v0d10v5 NMOS precharge n1 to n4 from VDD, and the deep n-wells of
        stages 1 to 4 are tied to their input nodes. A deep n-well on VOUT could not follow the
-       discharge switch and stopped a cycle run. The output switch's gate bleeds to its p-well, so
-       no chain of diodes leads from VDD into a discharged VOUT. Cycle runs give at most 0.22 V
-       forward (ff, 0 uA).
+       discharge switch and stopped a cycle run. The output switch's gate bleeds to VSS through
+       about 3 MOhm, so no chain of diodes leads from VDD into a discharged VOUT.
      - ``dnw_forward`` (cycle, 0 and 20 uA, every corner), ``dnw_fwd_max_v`` and ``ipd_na``
        printed by the pump bench
    * - F6
@@ -194,8 +193,8 @@ before the repairs. Figures below are from the schematic, and each names its ben
        diodes on n1 to n4 (F5) keep every pump node above ground at wake-up. Later stops, logged
        at the clock generator's p2_d1 after a power-down, came from the output stage's p-well,
        which floated with both well switches off while its gate bleed charged it above n4 and
-       VOUT; a 400 kOhm tie from that well to VOUT ends them. The samples and limits are
-       unchanged.
+       VOUT. That gate now bleeds to VSS through about 3 MOhm, so no floating well is charged.
+       The samples and limits are unchanged.
      - ``open_loop`` (iopen, 20 samples), ``reg_window_mismatch`` (cycle, 10 samples)
    * - F7
      - One cycle run took 4.5 minutes alone and 8 to 9 minutes with eight side by side, because

@@ -384,11 +384,11 @@ C {lab_pin.sym} 3060 180 0 0 {name=l218 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 210 0 0 {name=l219 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 3100 180 0 0 {name=l220 sig_type=std_logic lab=pa4}
 T {well switch, minimum} 3040 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3360 180 0 0 {name=Rbleed4 L=800 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3360 180 0 0 {name=Rbleed4 L=400 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {about 6 MOhm to VSS, under 1 uA at 5 V: g4 falls below both n4 and VOUT when the clock stops, so a discharged VOUT sees no diode from n4, and no floating p-well is charged by the bleed} 3320 225 0 0 0.2 0.2 {}
+T {about 3 MOhm to VSS, 1.7 uA at 5 V: g4 falls below both n4 and VOUT when the clock stops, within about a microsecond, so a discharged VOUT sees no diode from n4 after a power-down (6 MOhm left 2.6 uA from VDD into VOUT 2.5 us after EN fell at ff), and no floating p-well is charged by the bleed} 3320 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}

@@ -48,3 +48,9 @@ rails:
 None of the three stopped early, and pdstop at ss and ff (clock stopped as EN falls) gives 1.47
 and 0.07 mV on VOUT 2 us after EN falls, with 0.90 and 0.76 uA from the supply including the
 sequencer's 0.5 uA budget.
+
+## Later change
+
+Rbleed4 on pw4 charged that well when it floated after a power-down and stopped later runs; the
+output switch's gate now bleeds to VSS through about 3 MOhm (see the note on the floating
+output-stage p-well).

@@ -29,27 +29,28 @@ The same variants on sample 5 of tt stopped at 15.7 us: the caps on p1_d1 and p2
 15.544 us (node p2); the other three ran through, the unchanged netlist included, because the
 shorter stop time changes ngspice's steps.
 
+## First fix, withdrawn
+
+Rwell4 (res_high_po, W = 0.35 um, L = 400 um, about 400 kOhm at tt) tied pw4 to VOUT. Single
+runs at ss (20 uA), tt (10 uA) and ff (0 uA) finished, but the whole signoff run of b2d6e3f
+stopped three runs in skip regulation with no load: tt at 3.633 us, ss and pdstop at ss at
+3.708 us, again naming p2_d1. In a skip stop VOUT was 4.94 V and n4 4.27 V, again within a
+threshold, and Rwell4 pulled pw4 to 4.54 V, 0.27 V above n4 and its deep n-well. A resistor to
+either node of a cross-coupled well switch floats the well past the other node in the dead zone.
+
 ## Fix
 
-Rwell4 (res_high_po, W = 0.35 um, L = 400 um, about 400 kOhm at tt) ties pw4 to VOUT. Where a
-well switch is on it carries little: about 1.9 V across it while p2 is low, about 2 uA back into
-n4 for half of each period. To VSS it would draw 12 uA from the output.
+The well is left to its switches, and nothing charges it: Rbleed4, the output switch's gate bleed,
+goes to VSS through res_xhigh_po (W = 0.35 um, L = 400 um, about 3 MOhm at tt, 1.7 uA at 5 V)
+in place of pw4. g4 then falls below n4 and VOUT whenever the clock stops, so the output switch
+stays off, and in power-down no diode path leads from the precharged n4 into VOUT.
 
-## Runs
+At L = 800 um (5.9 MOhm) the whole run of 466dfde missed pd_clock_stopped_current at ff with
+3.34 uA: g4 took microseconds to fall after EN fell, and the output switch passed current from
+the precharged n4 into VOUT (vout_pd_mv 95 at ff, against 0.07 before). At L = 400 um the pdstop
+decks (scratch) give 0.78 uA and 0.11 mV at ff, 0.73 uA and 0.17 mV at ss.
 
-On the schematic, one corner a run (`signoff sim signoff/fujel.toml BENCH --corner C --samples 0
--j 1`), before (whole run of 50db6ee, or the runs of the note on the frozen clock) and after:
-
-| run | figure | before | after |
-|---|---|---|---|
-| cycle, ss, 20 uA | finished | stopped at 6.908 us | yes |
-| cycle, ss, 20 uA | vout_mean_v, t_wake_us, dnw_fwd_max_v | 4.966, 2.305, 0.178 (29f3d47) | 4.958, 2.306, 0.208 |
-| cycle, ss, 20 uA | idd_pd_ua | 0.62 (29f3d47) | 1.33 |
-| cycle, tt, 10 uA | vout_mean_v, idd_reg_ua, ripple_mv | 5.010, 131.2, 270.8 | 5.018, 129.8, 301.1 |
-| cycle, ff, 0 uA | vout_mean_v, dnw_fwd_max_v, idd_pd_ua | 5.023, 0.220, 0.65 | 5.034, 0.116, 0.66 |
-| iopen, ss | iout_ua | 50.1 | 49.8 |
-| pump, ss | iout_ua, dnw_fwd_stage4_v, ipd_na | 54.4, 0.343, 0.004 | 54.2, 0.342, 0.004 |
-
-At ss the power-down current rises by 0.7 uA: n4, precharged from VDD, now reaches VOUT through
-Maux4, Rbleed4 and Rwell4 in series, and the discharge switch takes it. At ff, the corner of the
-pd_current row, it is unchanged.
+The runs at L = 800 um, edited netlists (scratch): tt with 0 uA to 4.2 us, ss with 0 uA to 4.2 us, ss with
+20 uA to 7.3 us and sample 5 of tt to 16 us all ran through, with dnw_fwd_max_v 0.027 to 0.029 V.
+The pump bench at ss gives iout_ua 53.6 (54.2 before) and dnw_fwd_hold_v 0.032 V (0.230), iopen at
+ss 49.4 uA. The whole run's figures are in the README.
