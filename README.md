@@ -28,32 +28,34 @@ leakage and wakes in a few microseconds.
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet), from the whole
-`signoff run signoff/fujel.toml` of this revision, with the sequencer in Verilator. Rows marked
-open are listed in `signoff/pending` with their reasons.
+`signoff run signoff/fujel.toml` of this revision (be09006), with the sequencer in Verilator.
+Rows marked open are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.982 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.023 / 4.964 V | 4.968 / 4.418 V | 5.102 / 5.018 V | open (ss 20 uA) |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.952 to 5.033 V in 9 samples | | | open (sample 5 does not finish) |
-| wake at 20 uA | 10 us at most | 2.35 us | not reached | 2.18 us | open (ss) |
-| open_loop, 20 samples | 35 uA at least | | 5.86 to 6.19 uA, 7 samples stall | | open |
-| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.31 V | 2.78 V | 3.43 V | met |
-| stress_vgb_5v | 5.5 V at most | 3.31 V | 2.96 V | 3.43 V | met |
-| stress_vds_5v | 6.0 V at most | 5.09 V | 5.01 V | 5.22 V | met |
-| stress_lv | 2.1 V at most | 2.34 V | 2.08 V | 2.43 V | open |
-| pd_current (with 0.5 uA for the sequencer) | 2 uA at most | 1.98 uA | 1.71 uA | 2.545 uA | open (ff) |
-| pd_discharge, VOUT 2 us after EN falls | 100 mV at most | 0.007 mV | 0.008 mV | 0.18 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 164 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 164 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 242 mV | 168 mV | 287 mV | missed at ff, gates nothing |
-| dnw_forward (own) | 0.3 V at most | 0.62 V | 0.62 V | 0.53 V | open |
-| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.008 mV | 0.19 mV | met |
-| pd_clock_stopped_current (own) | 2 uA at most | | 0.60 uA | 1.22 uA | met |
-| phase_nonoverlap (own) | 1 ns at least | 1.96 ns | 3.26 ns | 1.70 ns | met |
-| phase_boost_inside (own) | 1 ns at least | 1.68 ns | 2.67 ns | 1.37 ns | met |
-| phase_rest_low (own) | 0.1 V at most | 0.04 mV | 2.3 mV | 0.001 mV | met |
+| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.993 V | | | met |
+| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.036 / 4.981 V | 5.054 / 4.953 V | 5.050 / 4.980 V | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.953 to 5.053 V | | | met |
+| wake at 20 uA | 10 us at most | 2.06 us | 2.34 us | 1.94 us | met |
+| open_loop, 20 samples | 35 uA at least | | 48.77 to 48.89 uA | | met |
+| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.49 V | 3.26 V | 3.51 V | met |
+| stress_vgb_5v | 5.5 V at most | 3.49 V | 3.34 V | 3.65 V | met |
+| stress_vds_5v | 6.0 V at most | 5.17 V | 5.18 V | 5.20 V | met |
+| stress_lv | 2.1 V at most | 2.00 V | 1.92 V | 2.233 V | open (ff: p2 driver at the first overlap after a wake-up) |
+| pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.59 uA | 0.75 uA | 0.66 uA | met |
+| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.057 mV | 0.22 mV | 0.16 mV | met |
+| iq_reg at 10 uA | 400 uA at most | 131.5 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 131.5 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 338 mV | 301 mV | 299 mV | missed at ff, gates nothing |
+| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.028 V | 0.029 V | 0.026 V | met |
+| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.21 mV | 0.19 mV | met |
+| pd_clock_stopped_current (own) | 2 uA at most | | 0.73 uA | 0.81 uA | met |
+| phase_overlap (own) | 1 ns at least | 2.12 ns | 3.54 ns | 1.15 ns | met |
+| phase_boost_inside (own) | 1 ns at least | 2.11 ns | 3.45 ns | 1.48 ns | met |
+| phase_rest_low (own) | 0.1 V at most | 0.002 mV | 10.4 mV | 0.00003 mV | met |
+| phase_one_transfer, p1 pulses after `above` rises (own) | 1 at most | 0 | 0 | 0 | met |
 | comp_decision, rising / falling (own) | 20 ns at most | 7.0 / 7.0 ns | 8.0 / 8.5 ns | 5.0 / 4.9 ns | met |
+| comp_startup (own) | 640 ns at most | 15.1 ns | 19.7 ns | 11.6 ns | met |
 | model_wake, seq_bench, seq_reset, seq_route, seq slacks | | | | | open, not built |
 
 The planted fault `tests/faults/clkgen_rest_high.patch` (a phase-2 NOR latch that loses its stop
@@ -114,12 +116,13 @@ Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requ
 that failed is listed in `signoff/pending`, which holds every row not met and every part not built
 yet, each with its reason.
 
-One cycle run takes about 4.5 minutes at tt on one core by itself (`make cycle`, 4 min 20 s to
-4 min 40 s in this revision's runs), and 8 to 9 minutes while eight run side by side. The whole
-`signoff run` took 26.5 minutes on 8 cores: 25.5 minutes for the rows, of which about 20 are spent
-on 17 cycle runs and one mismatch sample that does not finish within its 20-minute limit, and one
-minute for the planted fault. The whole `.ci/run` on a clean clone with an empty HOME took
-25.6 minutes on 8 cores and ended SIGNOFF OPEN.
+One cycle run on the schematic took 5 min 36 s at ss with 20 uA by itself (`signoff sim
+signoff/fujel.toml cycle --corner ss --at iload=20e-6 --samples 0 -j 1`, be09006), which is over
+the 5 minutes aimed at: the deck keeps 0.1 ns steps, because larger steps moved the ss figures by
+more than 1% of their limit windows (see the note on the largest step of the cycle deck). In the
+whole run, with eight side by side, each of the 17 cycle runs took 5.5 to 6.7 minutes. The whole
+`signoff run` of be09006 took 18.1 minutes on 8 cores: 17.0 minutes for the rows and 1.1 minutes
+for the planted fault. CI_TIME
 
 ## Listed misses
 
