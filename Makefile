@@ -52,5 +52,6 @@ cycle: setup netlists seq
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
 test: setup netlists seq
 	python3 -m pytest -q tests
-	@status=0; signoff run signoff/fujel.toml || status=$$?; \
+	@status=0; signoff run signoff/fujel_pump.toml || status=$$?; \
+	  signoff run signoff/fujel.toml || status=$$?; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -56,6 +56,7 @@ Rows marked open are listed in `signoff/pending` with their reasons.
 | phase_one_transfer, p1 pulses after `above` rises (own) | 1 at most | 0 | 0 | 0 | met |
 | comp_decision, rising / falling (own) | 20 ns at most | 7.0 / 7.0 ns | 8.0 / 8.5 ns | 5.0 / 4.9 ns | met |
 | comp_startup (own) | 640 ns at most | 15.1 ns | 19.7 ns | 11.6 ns | met |
+| pump_open_loop, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.17 uA | 52.99 uA | 71.03 uA | open: met on the schematic, judged on the extracted core, which is not drawn yet |
 | model_wake, seq_bench, seq_reset, seq_route, seq slacks | | | | | open, not built |
 
 The planted fault `tests/faults/clkgen_rest_high.patch` (a phase-2 NOR latch that loses its stop
@@ -109,7 +110,7 @@ Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requ
 | command | what it does |
 |---|---|
 | `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
-| `make test` | the same set-up, then the measurement tests and the whole `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
+| `make test` | the same set-up, then the measurement tests, the whole `signoff run signoff/fujel_pump.toml` (the pump core alone) and `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. The last line of
 `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
