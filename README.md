@@ -123,7 +123,10 @@ the 5 minutes aimed at: the deck keeps 0.1 ns steps, because larger steps moved 
 more than 1% of their limit windows (see the note on the largest step of the cycle deck). In the
 whole run, with eight side by side, each of the 17 cycle runs took 5.5 to 6.7 minutes. The whole
 `signoff run` of be09006 took 18.1 minutes on 8 cores: 17.0 minutes for the rows and 1.1 minutes
-for the planted fault. CI_TIME
+for the planted fault.
+The whole `.ci/run` of 7b8dff3 on a clean clone with an empty HOME took 20.6 minutes on 8 cores
+(both configurations, the measurement tests and the set-up) and ended SIGNOFF OPEN for
+fujel_pump and for fujel.
 
 ## Listed misses
 
