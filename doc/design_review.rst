@@ -147,8 +147,9 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - high
      - The main phases overlap high at each swap and each boost lies where its own main phase
        alone is high. Cblnc is 4 by 4 um, the auxiliary transistor 10 um wide, and the boost
-       capacitor 12 by 12 um. The pump bench at ss gives 54.4 uA with bench phases and a
-       smallest boosted drive of 1.10 V on the inner stages (1.59 V on the output switch).
+       capacitor 12 by 12 um. The pump bench at ss on the schematic of 29f3d47 gave 54.4 uA
+       with bench phases and a smallest boosted drive of 1.10 V on the inner stages (1.59 V on
+       the output switch); in the clean-clone CI run of 7b8dff3 (schematic) it gives 52.99 uA.
      - ``open_loop`` (iopen, ss, 20 samples); ``phase_overlap``, ``phase_boost_inside`` and
        ``phase_rest_low`` (clkphase, every corner); ``vgs_boost_min0_v`` to
        ``vgs_boost_min4_v`` printed by the pump bench at every corner

@@ -123,8 +123,10 @@ input latch caps stay.
 
 ## Where the row stands
 
-Whole-run figures are in the README. stress_lv stays in `signoff/pending` with 2.231 V at ff from
-the second attempt, the best whole-run figure. A fix needs the stage's p-well edge kept out of the
+Whole-run figures are in the README. The whole run of 29f3d47, after the second attempt, gave
+2.232 V at ff; the whole run of be09006, on the final circuit, gives 2.233 V at ff with 20 uA
+(schematic, p2 driver at the first overlap after a wake-up), and stress_lv stays in
+`signoff/pending` with that figure. A fix needs the stage's p-well edge kept out of the
 next node at the first overlap, for example a bulk switch that is slower to hand the well to the
 lower node, or a p driver with lower output resistance at the top rail and a predriver scaled to
 it; neither has been built or run.
