@@ -12,7 +12,8 @@ ren ens clk_en 1k
 rabove above 0 1k
 
 xclk vdd 0 clk clk_en above p1 p2 b1 b2 fujel_clkgen
-xdut vdd 0 p1 p2 b1 b2 vout fujel_pump
+xdut vdd 0 p1 p2 b1 b2 vout n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump
+xdut_wells vdd 0 n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump_wells
 
 * output held at 5.0 V with the divider and discharge switch attached
 xdiv vout vfb div_en 0 fujel_div

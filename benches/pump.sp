@@ -16,17 +16,20 @@ rp2 p2s p2 5
 rb2 b2s b2 20
 
 * output held at 5.0 V
-xdut vdd 0 p1 p2 b1 b2 vout fujel_pump
+xdut vdd 0 p1 p2 b1 b2 vout dut_n1 dut_n2 dut_n3 dut_n4 dut_pw0 dut_pw1 dut_pw2 dut_pw3 dut_pw4 dut_pa0 dut_pa1 dut_pa2 dut_pa3 dut_pa4 fujel_pump
+xdut_wells vdd 0 dut_n1 dut_n2 dut_n3 dut_n4 dut_pw0 dut_pw1 dut_pw2 dut_pw3 dut_pw4 dut_pa0 dut_pa1 dut_pa2 dut_pa3 dut_pa4 fujel_pump_wells
 vhold vouts 0 pwl(0 0 20n 5.0)
 rhold vouts vout 1
 
 * start-up from 0 V (supply ramp at 0) into 20 pF and 20 uA
-xstart vdd 0 p1 p2 b1 b2 vstart fujel_pump
+xstart vdd 0 p1 p2 b1 b2 vstart start_n1 start_n2 start_n3 start_n4 start_pw0 start_pw1 start_pw2 start_pw3 start_pw4 start_pa0 start_pa1 start_pa2 start_pa3 start_pa4 fujel_pump
+xstart_wells vdd 0 start_n1 start_n2 start_n3 start_n4 start_pw0 start_pw1 start_pw2 start_pw3 start_pw4 start_pa0 start_pa1 start_pa2 start_pa3 start_pa4 fujel_pump_wells
 cload vstart 0 20p
 bload vstart 0 i=20u*tanh(v(vstart)/0.2)
 
 * power-down: supply up, phases at rest and VOUT held discharged, from the operating point at 0
-xpd vddpd 0 0 0 0 0 voutpd fujel_pump
+xpd vddpd 0 0 0 0 0 voutpd pd_n1 pd_n2 pd_n3 pd_n4 pd_pw0 pd_pw1 pd_pw2 pd_pw3 pd_pw4 pd_pa0 pd_pa1 pd_pa2 pd_pa3 pd_pa4 fujel_pump
+xpd_wells vddpd 0 pd_n1 pd_n2 pd_n3 pd_n4 pd_pw0 pd_pw1 pd_pw2 pd_pw3 pd_pw4 pd_pa0 pd_pa1 pd_pa2 pd_pa3 pd_pa4 fujel_pump_wells
 vddpd vddpds 0 {vdd}
 rddpd vddpds vddpd 1
 vpd vpds 0 0
@@ -38,38 +41,38 @@ vmark2 mark2 0 pulse(0 1 77.5n 0.1n 0.1n 0.8n 40n)
 
 * boosted drive of each transfer switch against its input node, sampled at the marks
 bboost0 boost0 0 v=v(mark2) > 0.5 ? v(xdut.g0)-v(vdd) : 10
-bboost1 boost1 0 v=v(mark1) > 0.5 ? v(xdut.g1)-v(xdut.n1) : 10
-bboost2 boost2 0 v=v(mark2) > 0.5 ? v(xdut.g2)-v(xdut.n2) : 10
-bboost3 boost3 0 v=v(mark1) > 0.5 ? v(xdut.g3)-v(xdut.n3) : 10
-bboost4 boost4 0 v=v(mark2) > 0.5 ? v(xdut.g4)-v(xdut.n4) : 10
+bboost1 boost1 0 v=v(mark1) > 0.5 ? v(xdut.g1)-v(dut_n1) : 10
+bboost2 boost2 0 v=v(mark2) > 0.5 ? v(xdut.g2)-v(dut_n2) : 10
+bboost3 boost3 0 v=v(mark1) > 0.5 ? v(xdut.g3)-v(dut_n3) : 10
+bboost4 boost4 0 v=v(mark2) > 0.5 ? v(xdut.g4)-v(dut_n4) : 10
 
 * transfer switch stress, the source being the lower diffusion
-bvgs_hold vgs_hold 0 v=max(max(max(max(v(xdut.g0)-min(v(vdd),v(xdut.n1)),v(xdut.g1)-min(v(xdut.n1),v(xdut.n2))),v(xdut.g2)-min(v(xdut.n2),v(xdut.n3))),v(xdut.g3)-min(v(xdut.n3),v(xdut.n4))),v(xdut.g4)-min(v(xdut.n4),v(vout)))
-bvgb_hold vgb_hold 0 v=max(max(max(max(v(xdut.g0)-v(xdut.pw0),v(xdut.g1)-v(xdut.pw1)),v(xdut.g2)-v(xdut.pw2)),v(xdut.g3)-v(xdut.pw3)),v(xdut.g4)-v(xdut.pw4))
-bvds_hold vds_hold 0 v=max(max(max(max(abs(v(vdd)-v(xdut.n1)),abs(v(xdut.n1)-v(xdut.n2))),abs(v(xdut.n2)-v(xdut.n3))),abs(v(xdut.n3)-v(xdut.n4))),abs(v(xdut.n4)-v(vout)))
-bvgs_last vgs_last 0 v=v(xdut.g4)-min(v(xdut.n4),v(vout))
-bvds_last vds_last 0 v=abs(v(xdut.n4)-v(vout))
-bvgs_start vgs_start 0 v=max(max(max(max(v(xstart.g0)-min(v(vdd),v(xstart.n1)),v(xstart.g1)-min(v(xstart.n1),v(xstart.n2))),v(xstart.g2)-min(v(xstart.n2),v(xstart.n3))),v(xstart.g3)-min(v(xstart.n3),v(xstart.n4))),v(xstart.g4)-min(v(xstart.n4),v(vstart)))
-bvgb_start vgb_start 0 v=max(max(max(max(v(xstart.g0)-v(xstart.pw0),v(xstart.g1)-v(xstart.pw1)),v(xstart.g2)-v(xstart.pw2)),v(xstart.g3)-v(xstart.pw3)),v(xstart.g4)-v(xstart.pw4))
-bvds_start vds_start 0 v=max(max(max(max(abs(v(vdd)-v(xstart.n1)),abs(v(xstart.n1)-v(xstart.n2))),abs(v(xstart.n2)-v(xstart.n3))),abs(v(xstart.n3)-v(xstart.n4))),abs(v(xstart.n4)-v(vstart)))
+bvgs_hold vgs_hold 0 v=max(max(max(max(v(xdut.g0)-min(v(vdd),v(dut_n1)),v(xdut.g1)-min(v(dut_n1),v(dut_n2))),v(xdut.g2)-min(v(dut_n2),v(dut_n3))),v(xdut.g3)-min(v(dut_n3),v(dut_n4))),v(xdut.g4)-min(v(dut_n4),v(vout)))
+bvgb_hold vgb_hold 0 v=max(max(max(max(v(xdut.g0)-v(dut_pw0),v(xdut.g1)-v(dut_pw1)),v(xdut.g2)-v(dut_pw2)),v(xdut.g3)-v(dut_pw3)),v(xdut.g4)-v(dut_pw4))
+bvds_hold vds_hold 0 v=max(max(max(max(abs(v(vdd)-v(dut_n1)),abs(v(dut_n1)-v(dut_n2))),abs(v(dut_n2)-v(dut_n3))),abs(v(dut_n3)-v(dut_n4))),abs(v(dut_n4)-v(vout)))
+bvgs_last vgs_last 0 v=v(xdut.g4)-min(v(dut_n4),v(vout))
+bvds_last vds_last 0 v=abs(v(dut_n4)-v(vout))
+bvgs_start vgs_start 0 v=max(max(max(max(v(xstart.g0)-min(v(vdd),v(start_n1)),v(xstart.g1)-min(v(start_n1),v(start_n2))),v(xstart.g2)-min(v(start_n2),v(start_n3))),v(xstart.g3)-min(v(start_n3),v(start_n4))),v(xstart.g4)-min(v(start_n4),v(vstart)))
+bvgb_start vgb_start 0 v=max(max(max(max(v(xstart.g0)-v(start_pw0),v(xstart.g1)-v(start_pw1)),v(xstart.g2)-v(start_pw2)),v(xstart.g3)-v(start_pw3)),v(xstart.g4)-v(start_pw4))
+bvds_start vds_start 0 v=max(max(max(max(abs(v(vdd)-v(start_n1)),abs(v(start_n1)-v(start_n2))),abs(v(start_n2)-v(start_n3))),abs(v(start_n3)-v(start_n4))),abs(v(start_n4)-v(vstart)))
 
 * stress of the auxiliary, well, n5 and precharge devices
-bvgs_aux_hold vgs_aux_hold 0 v=max(max(max(max(max(max(max(max(v(xdut.n1)-min(v(vdd),v(xdut.g0)),v(xdut.n2)-min(v(xdut.n1),v(xdut.g1))),v(xdut.n3)-min(v(xdut.n2),v(xdut.g2))),v(xdut.n4)-min(v(xdut.n3),v(xdut.g3))),v(xdut.n5)-min(v(xdut.n4),v(xdut.g4))),v(xdut.g4)-min(v(vout),v(xdut.n5))),v(vdd)-v(xdut.n1)),v(vdd)-v(xdut.n2)),v(vdd)-v(xdut.n3))
-bvgb_aux_hold vgb_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xdut.n1)-v(xdut.pa0),v(xdut.g0)-v(xdut.pa0)),v(xdut.n2)-v(xdut.pa1)),v(xdut.g1)-v(xdut.pa1)),v(xdut.n3)-v(xdut.pa2)),v(xdut.g2)-v(xdut.pa2)),v(xdut.n4)-v(xdut.pa3)),v(xdut.g3)-v(xdut.pa3)),v(xdut.n5)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pa4)),v(xdut.g4)-v(xdut.pw4)),v(vdd))
-bvds_aux_hold vds_aux_hold 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xdut.g0)),abs(v(xdut.n1)-v(xdut.g1))),abs(v(xdut.n2)-v(xdut.g2))),abs(v(xdut.n3)-v(xdut.g3))),abs(v(xdut.n4)-v(xdut.g4))),abs(v(vout)-v(xdut.n5))),abs(v(xdut.n1)-v(vdd))),abs(v(xdut.n2)-v(vdd))),abs(v(xdut.n3)-v(vdd)))
-bvgs_aux_start vgs_aux_start 0 v=max(max(max(max(max(max(max(max(v(xstart.n1)-min(v(vdd),v(xstart.g0)),v(xstart.n2)-min(v(xstart.n1),v(xstart.g1))),v(xstart.n3)-min(v(xstart.n2),v(xstart.g2))),v(xstart.n4)-min(v(xstart.n3),v(xstart.g3))),v(xstart.n5)-min(v(xstart.n4),v(xstart.g4))),v(xstart.g4)-min(v(vstart),v(xstart.n5))),v(vdd)-v(xstart.n1)),v(vdd)-v(xstart.n2)),v(vdd)-v(xstart.n3))
-bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(xstart.n1)-v(xstart.pa0),v(xstart.g0)-v(xstart.pa0)),v(xstart.n2)-v(xstart.pa1)),v(xstart.g1)-v(xstart.pa1)),v(xstart.n3)-v(xstart.pa2)),v(xstart.g2)-v(xstart.pa2)),v(xstart.n4)-v(xstart.pa3)),v(xstart.g3)-v(xstart.pa3)),v(xstart.n5)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pa4)),v(xstart.g4)-v(xstart.pw4)),v(vdd))
-bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(xstart.n1)-v(xstart.g1))),abs(v(xstart.n2)-v(xstart.g2))),abs(v(xstart.n3)-v(xstart.g3))),abs(v(xstart.n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(xstart.n1)-v(vdd))),abs(v(xstart.n2)-v(vdd))),abs(v(xstart.n3)-v(vdd)))
+bvgs_aux_hold vgs_aux_hold 0 v=max(max(max(max(max(max(max(max(v(dut_n1)-min(v(vdd),v(xdut.g0)),v(dut_n2)-min(v(dut_n1),v(xdut.g1))),v(dut_n3)-min(v(dut_n2),v(xdut.g2))),v(dut_n4)-min(v(dut_n3),v(xdut.g3))),v(xdut.n5)-min(v(dut_n4),v(xdut.g4))),v(xdut.g4)-min(v(vout),v(xdut.n5))),v(vdd)-v(dut_n1)),v(vdd)-v(dut_n2)),v(vdd)-v(dut_n3))
+bvgb_aux_hold vgb_aux_hold 0 v=max(max(max(max(max(max(max(max(max(max(max(v(dut_n1)-v(dut_pa0),v(xdut.g0)-v(dut_pa0)),v(dut_n2)-v(dut_pa1)),v(xdut.g1)-v(dut_pa1)),v(dut_n3)-v(dut_pa2)),v(xdut.g2)-v(dut_pa2)),v(dut_n4)-v(dut_pa3)),v(xdut.g3)-v(dut_pa3)),v(xdut.n5)-v(dut_pa4)),v(xdut.g4)-v(dut_pa4)),v(xdut.g4)-v(dut_pw4)),v(vdd))
+bvds_aux_hold vds_aux_hold 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xdut.g0)),abs(v(dut_n1)-v(xdut.g1))),abs(v(dut_n2)-v(xdut.g2))),abs(v(dut_n3)-v(xdut.g3))),abs(v(dut_n4)-v(xdut.g4))),abs(v(vout)-v(xdut.n5))),abs(v(dut_n1)-v(vdd))),abs(v(dut_n2)-v(vdd))),abs(v(dut_n3)-v(vdd)))
+bvgs_aux_start vgs_aux_start 0 v=max(max(max(max(max(max(max(max(v(start_n1)-min(v(vdd),v(xstart.g0)),v(start_n2)-min(v(start_n1),v(xstart.g1))),v(start_n3)-min(v(start_n2),v(xstart.g2))),v(start_n4)-min(v(start_n3),v(xstart.g3))),v(xstart.n5)-min(v(start_n4),v(xstart.g4))),v(xstart.g4)-min(v(vstart),v(xstart.n5))),v(vdd)-v(start_n1)),v(vdd)-v(start_n2)),v(vdd)-v(start_n3))
+bvgb_aux_start vgb_aux_start 0 v=max(max(max(max(max(max(max(max(max(max(max(v(start_n1)-v(start_pa0),v(xstart.g0)-v(start_pa0)),v(start_n2)-v(start_pa1)),v(xstart.g1)-v(start_pa1)),v(start_n3)-v(start_pa2)),v(xstart.g2)-v(start_pa2)),v(start_n4)-v(start_pa3)),v(xstart.g3)-v(start_pa3)),v(xstart.n5)-v(start_pa4)),v(xstart.g4)-v(start_pa4)),v(xstart.g4)-v(start_pw4)),v(vdd))
+bvds_aux_start vds_aux_start 0 v=max(max(max(max(max(max(max(max(abs(v(vdd)-v(xstart.g0)),abs(v(start_n1)-v(xstart.g1))),abs(v(start_n2)-v(xstart.g2))),abs(v(start_n3)-v(xstart.g3))),abs(v(start_n4)-v(xstart.g4))),abs(v(vstart)-v(xstart.n5))),abs(v(start_n1)-v(vdd))),abs(v(start_n2)-v(vdd))),abs(v(start_n3)-v(vdd)))
 
 * deep n-well junctions: each p-well (pw2dn) and the substrate (ps2dn) against its deep n-well, which
 * is VDD for stage 0 and the input node for stages 1 to 4
-bfwd0 fwd0 0 v=max(max(v(xstart.pw0),v(xstart.pa0)),0)-v(vdd)
-bfwd1 fwd1 0 v=max(max(v(xstart.pw1),v(xstart.pa1)),0)-v(xstart.n1)
-bfwd2 fwd2 0 v=max(max(v(xstart.pw2),v(xstart.pa2)),0)-v(xstart.n2)
-bfwd3 fwd3 0 v=max(max(v(xstart.pw3),v(xstart.pa3)),0)-v(xstart.n3)
-bfwd4 fwd4 0 v=max(max(v(xstart.pw4),v(xstart.pa4)),0)-v(xstart.n4)
+bfwd0 fwd0 0 v=max(max(v(start_pw0),v(start_pa0)),0)-v(vdd)
+bfwd1 fwd1 0 v=max(max(v(start_pw1),v(start_pa1)),0)-v(start_n1)
+bfwd2 fwd2 0 v=max(max(v(start_pw2),v(start_pa2)),0)-v(start_n2)
+bfwd3 fwd3 0 v=max(max(v(start_pw3),v(start_pa3)),0)-v(start_n3)
+bfwd4 fwd4 0 v=max(max(v(start_pw4),v(start_pa4)),0)-v(start_n4)
 bfwd fwd 0 v=max(max(max(max(v(fwd0),v(fwd1)),v(fwd2)),v(fwd3)),v(fwd4))
-bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(xdut.pw0),v(xdut.pa0)),0)-v(vdd),max(max(v(xdut.pw1),v(xdut.pa1)),0)-v(xdut.n1)),max(max(v(xdut.pw2),v(xdut.pa2)),0)-v(xdut.n2)),max(max(v(xdut.pw3),v(xdut.pa3)),0)-v(xdut.n3)),max(max(v(xdut.pw4),v(xdut.pa4)),0)-v(xdut.n4))
+bfwd_hold fwd_hold 0 v=max(max(max(max(max(max(v(dut_pw0),v(dut_pa0)),0)-v(vdd),max(max(v(dut_pw1),v(dut_pa1)),0)-v(dut_n1)),max(max(v(dut_pw2),v(dut_pa2)),0)-v(dut_n2)),max(max(v(dut_pw3),v(dut_pa3)),0)-v(dut_n3)),max(max(v(dut_pw4),v(dut_pa4)),0)-v(dut_n4))
 
 .tran 0.1n 4u
 

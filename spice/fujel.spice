@@ -59,7 +59,8 @@ xbusy_tx s_busy VSS VSS VDD VDD busy sky130_fd_sc_hd__buf_1
 
 * analog blocks
 xclkgen VDD VSS clk_i clk_en above p1 p2 b1 b2 fujel_clkgen
-xpump VDD VSS p1 p2 b1 b2 VOUT fujel_pump
+xpump VDD VSS p1 p2 b1 b2 VOUT n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump
+xpump_wells VDD VSS n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump_wells
 xdiv VOUT vfb div_en VSS fujel_div
 xcomp VDD VSS vfb VREF comp_en above fujel_comp
 xdis VOUT dis_on VSS fujel_dis

@@ -11,6 +11,20 @@ C {ipin.sym} -300 -240 0 0 {name=p4 lab=p2}
 C {ipin.sym} -300 -220 0 0 {name=p5 lab=b1}
 C {ipin.sym} -300 -200 0 0 {name=p6 lab=b2}
 C {iopin.sym} -300 -180 0 0 {name=p7 lab=VOUT}
+C {iopin.sym} -300 -160 0 0 {name=p8 lab=n1}
+C {iopin.sym} -300 -140 0 0 {name=p9 lab=n2}
+C {iopin.sym} -300 -120 0 0 {name=p10 lab=n3}
+C {iopin.sym} -300 -100 0 0 {name=p11 lab=n4}
+C {iopin.sym} -300 -80 0 0 {name=p12 lab=pw0}
+C {iopin.sym} -300 -60 0 0 {name=p13 lab=pw1}
+C {iopin.sym} -300 -40 0 0 {name=p14 lab=pw2}
+C {iopin.sym} -300 -20 0 0 {name=p15 lab=pw3}
+C {iopin.sym} -300 0 0 0 {name=p16 lab=pw4}
+C {iopin.sym} -300 20 0 0 {name=p17 lab=pa0}
+C {iopin.sym} -300 40 0 0 {name=p18 lab=pa1}
+C {iopin.sym} -300 60 0 0 {name=p19 lab=pa2}
+C {iopin.sym} -300 80 0 0 {name=p20 lab=pa3}
+C {iopin.sym} -300 100 0 0 {name=p21 lab=pa4}
 T {stage 0} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mpass0 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -75,26 +89,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 360 0 0 {name=Cwell0 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 420 330 0 0 {name=l38 sig_type=std_logic lab=pa0}
 C {lab_pin.sym} 420 390 0 0 {name=l39 sig_type=std_logic lab=VDD}
 T {keeps the well node stiff} 380 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 540 0 0 {name=Dpw0 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l40 sig_type=std_logic lab=pw0}
-C {lab_pin.sym} 0 510 0 0 {name=l41 sig_type=std_logic lab=VDD}
-T {main p-well} -40 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 140 540 0 0 {name=Dpa0 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
-C {lab_pin.sym} 140 570 0 0 {name=l42 sig_type=std_logic lab=pa0}
-C {lab_pin.sym} 140 510 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {aux p-well} 100 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 280 540 0 0 {name=Ddn0 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 510 0 0 {name=l45 sig_type=std_logic lab=VDD}
-T {deep n-well} 240 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 540 0 0 {name=Cp1 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 510 0 0 {name=l46 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=p1}
 T {3 pF pump capacitor} 380 585 0 0 0.2 0.2 {}
-C {capa.sym} 560 540 0 0 {name=Cw1 m=1 value=4f}
-C {lab_pin.sym} 560 510 0 0 {name=l48 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 560 570 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {wire load estimate} 520 585 0 0 0.2 0.2 {}
 T {stage 1} 700 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass1 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 720 -30 0 0 {name=l50 sig_type=std_logic lab=n1}
@@ -159,26 +157,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 360 0 0 {name=Cwell1 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1120 330 0 0 {name=l87 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 1120 390 0 0 {name=l88 sig_type=std_logic lab=n1}
 T {keeps the well node stiff} 1080 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 700 540 0 0 {name=Dpw1 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l89 sig_type=std_logic lab=pw1}
-C {lab_pin.sym} 700 510 0 0 {name=l90 sig_type=std_logic lab=n1}
-T {main p-well} 660 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 840 540 0 0 {name=Dpa1 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
-C {lab_pin.sym} 840 570 0 0 {name=l91 sig_type=std_logic lab=pa1}
-C {lab_pin.sym} 840 510 0 0 {name=l92 sig_type=std_logic lab=n1}
-T {aux p-well} 800 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 980 540 0 0 {name=Ddn1 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 510 0 0 {name=l94 sig_type=std_logic lab=n1}
-T {deep n-well} 940 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 540 0 0 {name=Cp2 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1120 510 0 0 {name=l95 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 570 0 0 {name=l96 sig_type=std_logic lab=p2}
 T {3 pF pump capacitor} 1080 585 0 0 0.2 0.2 {}
-C {capa.sym} 1260 540 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 1260 510 0 0 {name=l97 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1260 570 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1220 585 0 0 0.2 0.2 {}
 T {stage 2} 1400 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=Mpass2 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1420 -30 0 0 {name=l99 sig_type=std_logic lab=n2}
@@ -243,26 +225,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 360 0 0 {name=Cwell2 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1820 330 0 0 {name=l136 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 1820 390 0 0 {name=l137 sig_type=std_logic lab=n2}
 T {keeps the well node stiff} 1780 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1400 540 0 0 {name=Dpw2 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l138 sig_type=std_logic lab=pw2}
-C {lab_pin.sym} 1400 510 0 0 {name=l139 sig_type=std_logic lab=n2}
-T {main p-well} 1360 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1540 540 0 0 {name=Dpa2 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
-C {lab_pin.sym} 1540 570 0 0 {name=l140 sig_type=std_logic lab=pa2}
-C {lab_pin.sym} 1540 510 0 0 {name=l141 sig_type=std_logic lab=n2}
-T {aux p-well} 1500 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1680 540 0 0 {name=Ddn2 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 510 0 0 {name=l143 sig_type=std_logic lab=n2}
-T {deep n-well} 1640 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 540 0 0 {name=Cp3 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 510 0 0 {name=l144 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1820 570 0 0 {name=l145 sig_type=std_logic lab=p1}
 T {3 pF pump capacitor} 1780 585 0 0 0.2 0.2 {}
-C {capa.sym} 1960 540 0 0 {name=Cw3 m=1 value=4f}
-C {lab_pin.sym} 1960 510 0 0 {name=l146 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1960 570 0 0 {name=l147 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1920 585 0 0 0.2 0.2 {}
 T {stage 3} 2100 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mpass3 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2120 -30 0 0 {name=l148 sig_type=std_logic lab=n3}
@@ -327,26 +293,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 360 0 0 {name=Cwell3 model=cap_mim_m3_1 W
 C {lab_pin.sym} 2520 330 0 0 {name=l185 sig_type=std_logic lab=pa3}
 C {lab_pin.sym} 2520 390 0 0 {name=l186 sig_type=std_logic lab=n3}
 T {keeps the well node stiff} 2480 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2100 540 0 0 {name=Dpw3 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l187 sig_type=std_logic lab=pw3}
-C {lab_pin.sym} 2100 510 0 0 {name=l188 sig_type=std_logic lab=n3}
-T {main p-well} 2060 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2240 540 0 0 {name=Dpa3 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
-C {lab_pin.sym} 2240 570 0 0 {name=l189 sig_type=std_logic lab=pa3}
-C {lab_pin.sym} 2240 510 0 0 {name=l190 sig_type=std_logic lab=n3}
-T {aux p-well} 2200 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2380 540 0 0 {name=Ddn3 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
-C {lab_pin.sym} 2380 570 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2380 510 0 0 {name=l192 sig_type=std_logic lab=n3}
-T {deep n-well} 2340 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 540 0 0 {name=Cp4 model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2520 510 0 0 {name=l193 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2520 570 0 0 {name=l194 sig_type=std_logic lab=p2}
 T {3 pF pump capacitor} 2480 585 0 0 0.2 0.2 {}
-C {capa.sym} 2660 540 0 0 {name=Cw4 m=1 value=4f}
-C {lab_pin.sym} 2660 510 0 0 {name=l195 sig_type=std_logic lab=n4}
-C {lab_pin.sym} 2660 570 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2620 585 0 0 0.2 0.2 {}
 T {output switch} 2800 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=Mpass4 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2820 -30 0 0 {name=l197 sig_type=std_logic lab=n4}
@@ -405,29 +355,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 360 0 0 {name=Cwell4 model=cap_mim_m3_1 W
 C {lab_pin.sym} 3220 330 0 0 {name=l234 sig_type=std_logic lab=pa4}
 C {lab_pin.sym} 3220 390 0 0 {name=l235 sig_type=std_logic lab=n4}
 T {keeps the well node stiff} 3180 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2800 540 0 0 {name=Dpw4 model=model__parasitic__diode_pw2dn_noresistor area=140 perim=48 spiceprefix=X}
-C {lab_pin.sym} 2800 570 0 0 {name=l236 sig_type=std_logic lab=pw4}
-C {lab_pin.sym} 2800 510 0 0 {name=l237 sig_type=std_logic lab=n4}
-T {main p-well} 2760 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2940 540 0 0 {name=Dpa4 model=model__parasitic__diode_pw2dn_noresistor area=27 perim=21 spiceprefix=X}
-C {lab_pin.sym} 2940 570 0 0 {name=l238 sig_type=std_logic lab=pa4}
-C {lab_pin.sym} 2940 510 0 0 {name=l239 sig_type=std_logic lab=n4}
-T {aux p-well} 2900 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 3080 540 0 0 {name=Ddn4 model=model__parasitic__diode_ps2dn_ngspice area=354 perim=76 spiceprefix=X}
-C {lab_pin.sym} 3080 570 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3080 510 0 0 {name=l241 sig_type=std_logic lab=n4}
-T {deep n-well} 3040 585 0 0 0.2 0.2 {}
-C {capa.sym} 3360 540 0 0 {name=Cw5 m=1 value=4f}
-C {lab_pin.sym} 3360 510 0 0 {name=l242 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 3360 570 0 0 {name=l243 sig_type=std_logic lab=VSS}
-T {wire load estimate} 3320 585 0 0 0.2 0.2 {}
 T {Stage 0 has its deep n-well on VDD. Stages 1 to 4 have theirs on the input node, which Mpc1 to Mpc4 precharge from VDD} 0 900 0 0 0.2 0.2 {}
 T {so that it stays above ground when it dumps into an empty next stage at wake-up. VOUT ties no deep n-well, because the} 0 925 0 0 0.2 0.2 {}
-T {discharge switch takes it down faster than a p-well can follow. The output switch's gate bleeds to its p-well, the} 0 950 0 0 0.2 0.2 {}
-T {lower of n4 and VOUT, so no diode-connected switch runs from the precharged n4 to a discharged VOUT in power-down.} 0 975 0 0 0.2 0.2 {}
+T {discharge switch takes it down faster than a p-well can follow. The output switch's gate bleeds to VSS, so no} 0 950 0 0 0.2 0.2 {}
+T {diode-connected switch runs from the precharged n4 to a discharged VOUT in power-down.} 0 975 0 0 0.2 0.2 {}
 T {Cmid and Cwell give every p-well a low impedance to its input node. The kit pw2dn model} 0 1010 0 0 0.2 0.2 {}
 T {carries a series resistance of a few picoohm, and a p-well held only by off switches and its} 0 1035 0 0 0.2 0.2 {}
 T {junction loses its equation to rounding and stops the simulation.} 0 1060 0 0 0.2 0.2 {}
+T {The well junctions (p-wells to deep n-wells, deep n-wells to substrate) are not drawn devices, and Magic extracts} 0 1095 0 0 0.2 0.2 {}
+T {none of them, so LVS would find them missing. They sit in fujel_pump_wells (spice/fujel_pump_wells.spice), next to} 0 1120 0 0 0.2 0.2 {}
+T {every instance of this cell, on the well and input-node ports n1 to n4, pw0 to pw4 and pa0 to pa4.} 0 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 720 0 0 {name=Mpc1 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 690 0 0 {name=l301 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 720 0 0 {name=l302 sig_type=std_logic lab=VDD}
@@ -461,4 +398,4 @@ C {lab_pin.sym} 3100 690 0 0 {name=l400 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3060 720 0 0 {name=l401 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3100 750 0 0 {name=l402 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 720 0 0 {name=l403 sig_type=std_logic lab=VSS}
-T {precharges n4 as Mpc1; g4 bleeds to pw4, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}
+T {precharges n4 as Mpc1; g4 bleeds to VSS, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}
