@@ -7,7 +7,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq cycle test clean
+.PHONY: all setup netlists seq layout cycle test clean
 
 all: netlists seq
 
@@ -22,6 +22,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf $(BUILD)
+
+# pump core layout, drawn by Magic's device generators into build/layout
+# magic exits 0 after a script error, so its log is searched
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PUMP_MAG := $(BUILD)/layout/fujel_pump.mag
+
+layout: $(PUMP_MAG)
+
+$(PUMP_MAG): layout/fujel_pump.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@! grep -q "^Error" $(@D)/magic.log && test -s $@ -a -s $(@D)/fujel_pump.gds || { cat $(@D)/magic.log; exit 1; }
 
 # sequencer for ngspice's d_cosim
 SEQ_LIB := $(BUILD)/seq/fujel_seq_cosim.so
@@ -50,7 +62,7 @@ cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
 
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
-test: setup netlists seq
+test: setup netlists seq layout
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/fujel_pump.toml || status=$$?; \
 	  signoff run signoff/fujel.toml || status=$$?; \
