@@ -29,3 +29,18 @@ the 0.1 ns run within the same 1% on every figure, so the 0.1 ns run is the conv
 deck keeps `.tran 0.1n {t_stop}`, and the run time stays at about 5 to 6 minutes a run with eight
 side by side. The deck already saves only the device terminals that the figures read (see the
 `.control` block of the deck).
+
+## Other ways tried to shorten the run
+
+With the step held at 0.1 ns, a cycle run at ss with 20 uA keeps about 228,000 time points, every
+one of them at the largest step, and its time goes into device evaluation. Three more changes were
+tried on the schematic of a5a29ab (one run a change, `--corner ss --at iload=20e-6`):
+
+| change | run time | effect on the figures |
+|---|---|---|
+| KLU solver (`klu` in the options) | 321 s alone, against 336 s before | within 1% of every window |
+| KLU and device bypass (`bypass=1`) | 254 s with three runs side by side | mean VOUT 4 mV higher, ripple 18 mV higher, over 1% of their windows |
+| power-down held 1 us shorter (idd_pd over 18.5 to 19.5 us) | 326 s with three side by side | idd_pd_ua 2.20 uA against 0.74 uA, so the current has not settled by then |
+
+None of them brings the run under 5 minutes with the figures held, so the options stay as they
+are, and the run time is recorded as over its aim in the README.
