@@ -34,11 +34,12 @@ side by side. The deck already saves only the device terminals that the figures 
 
 With the step held at 0.1 ns, a cycle run at ss with 20 uA keeps about 228,000 time points, every
 one of them at the largest step, and its time goes into device evaluation. Three more changes were
-tried on the schematic of a5a29ab (one run a change, `--corner ss --at iload=20e-6`):
+tried at ss with 20 uA (`--corner ss --at iload=20e-6 --samples 0 -j 1`), on the schematic of
+90be2c3 for the solver and of a5a29ab for the others:
 
 | change | run time | effect on the figures |
 |---|---|---|
-| KLU solver (`klu` in the options) | 321 s alone, against 336 s before | within 1% of every window |
+| KLU solver (`klu` in the options) | 321 s alone, against 336 s alone without it | idd_reg_ua 207.8 against 211.7 uA and ripple 299 against 301 mV in a side-by-side pair, within 1% of their windows |
 | KLU and device bypass (`bypass=1`) | 254 s with three runs side by side | mean VOUT 4 mV higher, ripple 18 mV higher, over 1% of their windows |
 | power-down held 1 us shorter (idd_pd over 18.5 to 19.5 us) | 326 s with three side by side | idd_pd_ua 2.20 uA against 0.74 uA, so the current has not settled by then |
 
