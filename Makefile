@@ -7,7 +7,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq layout cycle test clean
+.PHONY: all setup netlists seq layout wells figures cycle test clean
 
 all: netlists seq
 
@@ -35,6 +35,18 @@ $(PUMP_MAG): layout/fujel_pump.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
 	@! grep -q "^Error" $(@D)/magic.log && test -s $@ -a -s $(@D)/fujel_pump.gds || { cat $(@D)/magic.log; exit 1; }
 
+# deep n-well ties, which LVS cannot see
+wells: $(PUMP_MAG)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_wells.tcl < /dev/null > $(BUILD)/layout/wells.log 2>&1
+	@grep "^well tie" $(BUILD)/layout/wells.log; grep -q "^well ties checked" $(BUILD)/layout/wells.log \
+	  && ! grep -q "^well tie:" $(BUILD)/layout/wells.log
+
+# committed layout picture, drawn from the GDS with the klayout module
+PYTHON_EXE ?= python3
+
+figures: $(PUMP_MAG)
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/fujel_pump.gds fujel_pump doc/img/fujel_pump_layout.png
+
 # sequencer for ngspice's d_cosim
 SEQ_LIB := $(BUILD)/seq/fujel_seq_cosim.so
 
@@ -46,7 +58,7 @@ $(SEQ_LIB): rtl/fujel_seq.sv rtl/fujel_seq_cosim.v
 	  || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
-# Python packages that tools/ imports, and a check that the simulators are there
+# Python packages that tools/ imports, and a check that the simulators and Magic are there
 SETUP := $(BUILD)/setup.stamp
 
 setup: $(SETUP)
@@ -54,7 +66,7 @@ setup: $(SETUP)
 $(SETUP): requirements.txt
 	@mkdir -p $(@D)
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem verilator signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem verilator magic signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
 # main job: one cycle run at the typical corner
@@ -62,7 +74,7 @@ cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
 
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
-test: setup netlists seq layout
+test: setup netlists seq layout wells
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/fujel_pump.toml || status=$$?; \
 	  signoff run signoff/fujel.toml || status=$$?; \

@@ -22,13 +22,23 @@ on the way to a clean first cut.
 The extracted bleeds keep the name res_high_po_0p35, and signoff's LVS reads it as res_high_po
 at W = 0.35 um, so the schematic is unchanged.
 
-The drawn wells are larger than the areas in `spice/fujel_pump_wells.spice`, which are unchanged:
+The drawn wells are larger than the first estimates, so `spice/fujel_pump_wells.spice` now carries
+the drawn areas and perimeters:
 
-| junction | file | drawn |
+| junction | estimate | drawn |
 |---|---|---|
 | main p-well to deep n-well (pw) | 140 um^2, 48 um | 179.95 um^2, 53.66 um |
 | auxiliary p-well to deep n-well (pa) | 27 um^2, 21 um | 148.26 um^2, 48.98 um |
 | deep n-well to substrate | 354 um^2, 76 um | 433.68 um^2, 86.8 um |
 
-With the drawn values the pump bench on the extracted core (scratch configuration) gives 64.04,
-51.87 and 71.78 uA at tt, ss and ff, against 64.25, 52.09 and 71.98 uA with the file's values.
+With the drawn values the pump bench on the extracted core (scratch configuration) gave 64.04,
+51.87 and 71.78 uA at tt, ss and ff, against 64.25, 52.09 and 71.98 uA with the estimates.
+
+LVS passes a deep n-well whose tie is left out, because Magic extracts no well junction and no
+extracted device has the deep n-well as a terminal (tried by leaving out the tie of stage 2: LVS
+still matched). `make wells` (layout/check_wells.tcl) therefore follows each of VDD and n1 to n4
+from its port label with Magic's `select net` and fails unless the net holds a deep n-well. The
+p-wells need no such check, because they are the bodies of their transistors, which LVS compares.
+When it was tried on them too, `select net` from the pa4 label missed the p-well's tap ring, which
+extraction does connect, so a failure of this check must be confirmed in the layout before it is
+taken as an open tie.
