@@ -1,26 +1,25 @@
-// Pump after "Evaluation of Charge Transfer Blocks in CP Circuit Topologies", Equation (1):
+// Pump after Equation (1) of "Evaluation of Charge Transfer Blocks in CP Circuit Topologies":
 //   Vout = (N+1)VDD - N*Iout/(f*Cp) - N*(Vohm + Vstry)
-// taken as a ladder of N stages, each a source of VDD - (Vohm + Vstry) behind 1/(f*Cp), with
-// Cp on every inner node. In steady state the ladder gives Equation (1) exactly, and from 0 V it
-// also charges its inner nodes, which a bare source and resistor would not.
-// Time advances on a fixed step of STEP_NS.
+// Each stage is a source of VDD - (Vohm + Vstry) behind 1/(f*Cp), with Cp on every inner node, so
+// the ladder meets Equation (1) in steady state and also charges its inner nodes at start-up.
+// Every part advances on a fixed step of STEP_NS. The defaults are the model bench's figures at tt.
 
 module fujel_analog #(
   parameter int  STAGES = 4,
-  parameter real FREQUENCY = 25e6,              // Hz
-  parameter real PUMP_CAPACITANCE = 3.66e-12,   // F, Cp from the slope of the open-loop line
-  parameter real STAGE_LOSS = 0.257,            // V, Vohm + Vstry of one stage
-  parameter real PRECHARGE_DROP = 0.887,        // V, VDD less the precharged node level
-  parameter real OUTPUT_CAPACITANCE = 20e-12,   // F
+  parameter real FREQUENCY = 25e6,                // Hz
+  parameter real PUMP_CAPACITANCE = 3.847e-12,    // F, Cp from the slope of the open-loop line
+  parameter real STAGE_LOSS = 0.332,              // V, Vohm + Vstry of one stage
+  parameter real PRECHARGE_DROP = 0.886,          // V, VDD less the precharged node level
+  parameter real OUTPUT_CAPACITANCE = 20e-12,     // F
   parameter real DIVIDER_RATIO = 4.1433,
-  parameter real DIVIDER_RESISTANCE = 1.159e6,  // Ohm
-  parameter real TRIP_RISE = 5.32e-3,           // V above VREF, vfb rising
-  parameter real TRIP_FALL = -5.26e-3,          // V above VREF, vfb falling
-  parameter real DELAY_RISE = 6.97e-9,          // s
-  parameter real DELAY_FALL = 6.95e-9,          // s
-  parameter real ENABLE_DELAY = 15.0e-9,        // s
-  parameter real DISCHARGE_CURRENT = 252.5e-6,  // A, saturated
-  parameter real DISCHARGE_CONDUCTANCE = 1.6e-3,// S, at 0.1 V
+  parameter real DIVIDER_RESISTANCE = 1.159e6,    // Ohm
+  parameter real TRIP_RISE = 5.32e-3,             // V above VREF, vfb rising
+  parameter real TRIP_FALL = -5.26e-3,            // V above VREF, vfb falling
+  parameter real DELAY_RISE = 6.97e-9,            // s
+  parameter real DELAY_FALL = 6.95e-9,            // s
+  parameter real ENABLE_DELAY = 15.0e-9,          // s
+  parameter real DISCHARGE_CURRENT = 252.5e-6,    // A, saturated
+  parameter real DISCHARGE_CONDUCTANCE = 0.530e-3, // S, at 0.1 V
   parameter real STEP_NS = 0.5
 ) (
   input  real  vdd,
@@ -125,9 +124,9 @@ endmodule
 module fujel_model #(
   parameter int  STAGES = 4,
   parameter real FREQUENCY = 25e6,
-  parameter real PUMP_CAPACITANCE = 3.66e-12,
-  parameter real STAGE_LOSS = 0.257,
-  parameter real PRECHARGE_DROP = 0.887,
+  parameter real PUMP_CAPACITANCE = 3.847e-12,
+  parameter real STAGE_LOSS = 0.332,
+  parameter real PRECHARGE_DROP = 0.886,
   parameter real OUTPUT_CAPACITANCE = 20e-12,
   parameter real DIVIDER_RATIO = 4.1433,
   parameter real DIVIDER_RESISTANCE = 1.159e6,
@@ -137,7 +136,7 @@ module fujel_model #(
   parameter real DELAY_FALL = 6.95e-9,
   parameter real ENABLE_DELAY = 15.0e-9,
   parameter real DISCHARGE_CURRENT = 252.5e-6,
-  parameter real DISCHARGE_CONDUCTANCE = 1.6e-3,
+  parameter real DISCHARGE_CONDUCTANCE = 0.530e-3,
   parameter real STEP_NS = 0.5
 ) (
   input  real  VDD,
