@@ -27,40 +27,67 @@ leakage and wakes in a few microseconds.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the whole
-`signoff run signoff/fujel.toml` of this revision (be09006), with the sequencer in Verilator.
-Rows marked open are listed in `signoff/pending` with their reasons.
+Every figure below comes from the clean-clone `.ci/run` of 8531306 (`signoff run
+signoff/fujel.toml` and `signoff run signoff/fujel_pump.toml`), with the pump core simulated from
+its extracted layout (Magic, capacitance only) and the other blocks from their schematics, and the
+sequencer in Verilator. Rows marked open are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.993 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.036 / 4.981 V | 5.054 / 4.953 V | 5.050 / 4.980 V | met |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.953 to 5.053 V | | | met |
-| wake at 20 uA | 10 us at most | 2.06 us | 2.34 us | 1.94 us | met |
-| open_loop, 20 samples | 35 uA at least | | 48.77 to 48.89 uA | | met |
-| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.49 V | 3.26 V | 3.51 V | met |
-| stress_vgb_5v | 5.5 V at most | 3.49 V | 3.34 V | 3.65 V | met |
-| stress_vds_5v | 6.0 V at most | 5.17 V | 5.18 V | 5.20 V | met |
-| stress_lv | 2.1 V at most | 2.00 V | 1.92 V | 2.233 V | open (ff: p2 driver at the first overlap after a wake-up) |
-| pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.59 uA | 0.75 uA | 0.66 uA | met |
-| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.057 mV | 0.22 mV | 0.16 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 131.5 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 131.5 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 338 mV | 301 mV | 299 mV | missed at ff, gates nothing |
-| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.028 V | 0.029 V | 0.026 V | met |
-| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.21 mV | 0.19 mV | met |
-| pd_clock_stopped_current (own) | 2 uA at most | | 0.73 uA | 0.81 uA | met |
+| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.017 V | | | met |
+| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.037 / 4.981 V | 5.043 / 4.961 V | 5.006 / 4.984 V | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.944 to 5.052 V | | | met |
+| wake at 20 uA | 10 us at most | 2.02 us | 2.43 us | 1.90 us | met |
+| open_loop, 20 samples | 35 uA at least | | 47.53 to 47.67 uA | | met |
+| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.26 V | 3.01 V | 3.33 V | met |
+| stress_vgb_5v | 5.5 V at most | 3.26 V | 3.06 V | 3.47 V | met |
+| stress_vds_5v | 6.0 V at most | 5.20 V | 5.16 V | 5.20 V | met |
+| stress_lv | 2.1 V at most | 1.98 V | 1.92 V | 2.193 V | open (ff: p2 driver at the first overlap after a wake-up) |
+| pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | met |
+| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.079 mV | 0.22 mV | 0.33 mV | met |
+| iq_reg at 10 uA | 400 uA at most | 143.7 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 143.7 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 332 mV | 300 mV | 301 mV | missed at ff, gates nothing |
+| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.035 V | 0.034 V | 0.035 V | met |
+| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.23 mV | 0.28 mV | met |
+| pd_clock_stopped_current (own) | 2 uA at most | | 0.76 uA | 0.85 uA | met |
 | phase_overlap (own) | 1 ns at least | 2.12 ns | 3.54 ns | 1.15 ns | met |
 | phase_boost_inside (own) | 1 ns at least | 2.11 ns | 3.45 ns | 1.48 ns | met |
 | phase_rest_low (own) | 0.1 V at most | 0.002 mV | 10.4 mV | 0.00003 mV | met |
 | phase_one_transfer, p1 pulses after `above` rises (own) | 1 at most | 0 | 0 | 0 | met |
 | comp_decision, rising / falling (own) | 20 ns at most | 7.0 / 7.0 ns | 8.0 / 8.5 ns | 5.0 / 4.9 ns | met |
-| comp_startup (own) | 640 ns at most | 15.1 ns | 19.7 ns | 11.6 ns | met |
-| pump_open_loop, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.17 uA | 52.99 uA | 71.03 uA | open: met on the schematic, judged on the extracted core, which is not drawn yet |
+| comp_startup (own) | 640 ns at most | 15.0 ns | 19.7 ns | 11.6 ns | met |
+| pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | met on the extracted core |
 | model_wake, seq_bench, seq_reset, seq_route, seq slacks | | | | | open, not built |
 
-The planted fault `tests/faults/clkgen_rest_high.patch` (a phase-2 NOR latch that loses its stop
-input) turns phase_rest_low into a miss, and the faults check of the same run passed.
+The planted faults were caught in the same run: `tests/faults/clkgen_rest_high.patch` (a phase-2
+NOR latch that loses its stop input) turns phase_rest_low into a miss, and
+`tests/faults/pump_dnw_tie.patch` (the deep n-well of stage 2 drawn without its tie) is reported
+by the well-tie check `make wells`.
+
+## Pump core layout
+
+![fujel_pump layout](doc/img/fujel_pump_layout.png)
+
+`layout/fujel_pump.tcl` draws the pump core in Magic with the kit's device generators, one
+column a stage from VDD on the left to VOUT on the right. Each column holds the stage's deep
+n-well with its two p-wells and tap rings, the bleed resistor and precharge diode in the
+substrate below, and the MIM capacitors above, with the four clock phases on metal 5 rails
+between the small capacitors and the pump capacitor. The picture is drawn from the GDS by
+`tools/layout_png.py` (`make figures`).
+
+| figure | value |
+|---|---|
+| fujel_pump.area_um2 | 29,539 um^2 (about 240 by 123 um) |
+| fujel_pump.wiring_fF (capacitance only) | 1,995 fF |
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
+| LVS, Magic and Netgen | matched |
+
+The well junctions are no drawn devices and Magic extracts none, so they sit in
+`spice/fujel_pump_wells.spice` with the drawn areas, next to every instance of the pump, on the
+well ports n1 to n4, pw0 to pw4 and pa0 to pa4. LVS cannot see a deep n-well whose tie is left
+out, so `make wells` follows VDD and n1 to n4 from their labels into a deep n-well; this stands
+in for a check that signoff cannot make and is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -68,7 +95,7 @@ input) turns phase_rest_low into a miss, and the faults check of the same run pa
 |---|---|---|
 | fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells, the five blocks |
 | fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2 |
-| fujel_pump | `xschem/fujel_pump.sch` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4 and the kit's well diodes, and an output switch whose auxiliary gate sits on a small pumped node n5 |
+| fujel_pump | `xschem/fujel_pump.sch`, `layout/fujel_pump.tcl` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4, and an output switch whose auxiliary gate sits on a small pumped node n5; its well junctions are in `spice/fujel_pump_wells.spice` |
 | fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
 | fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
 | fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
@@ -103,30 +130,32 @@ sequencer, because Verilator draws no current.
 ## Running
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which judges every
-figure against the specification), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, GNU make,
-Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`
+figure against the specification), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic,
+GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`
 (spicelib is imported only by a test that records what it gets wrong).
 
 | command | what it does |
 |---|---|
 | `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
-| `make test` | the same set-up, then the measurement tests, the whole `signoff run signoff/fujel_pump.toml` (the pump core alone) and `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
+| `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run signoff/fujel_pump.toml` (the pump core alone) and `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. The last line of
 `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every row not met and every part not built
 yet, each with its reason.
 
-One cycle run on the schematic took 5 min 36 s at ss with 20 uA by itself (`signoff sim
-signoff/fujel.toml cycle --corner ss --at iload=20e-6 --samples 0 -j 1`, be09006), which is over
-the 5 minutes aimed at: the deck keeps 0.1 ns steps, because larger steps moved the ss figures by
-more than 1% of their limit windows (see the note on the largest step of the cycle deck). In the
-whole run, with eight side by side, each of the 17 cycle runs took 5.5 to 6.7 minutes. The whole
-`signoff run` of be09006 took 18.1 minutes on 8 cores: 17.0 minutes for the rows and 1.1 minutes
-for the planted fault.
-The whole `.ci/run` of 7b8dff3 on a clean clone with an empty HOME took 20.6 minutes on 8 cores
-(both configurations, the measurement tests and the set-up) and ended SIGNOFF OPEN for
-fujel_pump and for fujel.
+One cycle run took 5 min 36 s at ss with 20 uA by itself (`signoff sim signoff/fujel.toml cycle
+--corner ss --at iload=20e-6 --samples 0 -j 1`, schematic of be09006), which is over the 5
+minutes aimed at. The deck keeps 0.1 ns steps, because larger steps moved the ss figures by more
+than 1% of their limit windows, and the KLU solver, device bypass and a shorter power-down did not
+bring it under 5 minutes with the figures held (see the note on the largest step of the cycle
+deck). In the CI run of 8531306, with eight side by side and the pump core extracted, each of the
+17 cycle runs took 6.4 to 7.6 minutes.
+
+The whole `.ci/run` of 8531306 on a clean clone with an empty HOME took 22.5 minutes on 8 cores
+(the set-up, the layout, the measurement tests and both configurations, of which the rows of
+signoff/fujel.toml took 19.8 minutes and its planted fault 1.3 minutes). It ended SIGNOFF PASS
+for fujel_pump and SIGNOFF OPEN for fujel.
 
 ## Listed misses
 

@@ -125,8 +125,9 @@ input latch caps stay.
 
 Whole-run figures are in the README. The whole run of 29f3d47, after the second attempt, gave
 2.232 V at ff; the whole run of be09006, on the final circuit, gives 2.233 V at ff with 20 uA
-(schematic, p2 driver at the first overlap after a wake-up), and stress_lv stays in
-`signoff/pending` with that figure. A fix needs the stage's p-well edge kept out of the
+(schematic, p2 driver at the first overlap after a wake-up). With the pump core extracted, the CI
+run of 8531306 gives 2.193 V at ff with 20 uA, and stress_lv stays in `signoff/pending` with that
+figure. A fix needs the stage's p-well edge kept out of the
 next node at the first overlap, for example a bulk switch that is slower to hand the well to the
 lower node, or a p driver with lower output resistance at the top rail and a predriver scaled to
 it; neither has been built or run.
