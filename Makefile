@@ -7,7 +7,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq layout wells figures cycle test clean
+.PHONY: all setup netlists seq layout wells figures crossings cycle test clean
 
 all: netlists seq
 
@@ -72,6 +72,14 @@ $(SETUP): requirements.txt
 # main job: one cycle run at the typical corner
 cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := clkphase comp divdis pump
+
+crossings: setup netlists layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --samples 0 -j 2 --out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
 test: setup netlists seq layout wells

@@ -15,13 +15,14 @@ xclk vdd 0 clk clk_en above p1 p2 b1 b2 fujel_clkgen
 xdut vdd 0 p1 p2 b1 b2 vout n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump
 xdut_wells vdd 0 n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump_wells
 
-* output held at 5.0 V with the divider and discharge switch attached
+* output held at 5.0 V (vout_held, swept for the datasheet) with the divider and discharge switch attached
+.param vout_held=5.0
 xdiv vout vfb div_en 0 fujel_div
 vdiv dens 0 {vdd}
 rdiv dens div_en 1k
 xdis vout dis_on 0 fujel_dis
 rdis dis_on 0 1k
-vhold vouts 0 pwl(0 0 20n 5.0)
+vhold vouts 0 pwl(0 0 20n {vout_held})
 rhold vouts vout 1
 
 .tran 0.1n 3u

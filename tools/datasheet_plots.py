@@ -1,0 +1,142 @@
+"""Datasheet curves from signoff run folders: wake-up, open-loop line, ripple and supply current.
+
+Every PNG states the run folder it was drawn from, so the figure can be traced to its run.
+"""
+
+import argparse
+import csv
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from fujel_measure import deck_params, deck_stop_time, read_raw  # noqa: E402
+
+FIGURE = dict(figsize=(6.4, 3.6), dpi=100)
+
+
+def cycle_waves(folder):
+    deck = (Path(folder) / "run.sp").read_text()
+    return read_raw(Path(folder) / "cycle.raw", deck_stop_time(deck)), deck_params(deck)
+
+
+def printed(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", Path(log).read_text(), re.M)
+    if not match:
+        raise SystemExit(f"{log}: no {name}")
+    return float(match[1])
+
+
+def column(waves, name):
+    return waves.data[:, waves.columns[name]]
+
+
+def finish(figure, axes, source, path):
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"drawn by tools/datasheet_plots.py from {source}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def wake(args):
+    waves, params = cycle_waves(args.run)
+    time = waves.time
+    start = params["t_en"]
+    keep = (time >= start - 0.2e-6) & (time <= start + args.span * 1e-6)
+    figure, axes = plt.subplots(**FIGURE)
+    axes.plot((time[keep] - start) * 1e6, column(waves, "v(vout)")[keep], label="transistors, pump core extracted")
+    if args.model:
+        rows = list(csv.reader(open(args.model)))
+        model_time = [float(row[0]) * 1e6 for row in rows[1:]]
+        model_vout = [float(row[1]) for row in rows[1:]]
+        axes.plot(model_time, model_vout, "--", label="real-number model")
+    axes.axhline(4.8, color="0.5", lw=0.8)
+    axes.set_xlabel("time after EN rises (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(args.title)
+    axes.legend(loc="lower right", fontsize=8)
+    finish(figure, axes, args.source, args.png)
+
+
+def ripple(args):
+    waves, params = cycle_waves(args.run)
+    time = waves.time
+    end = params["t_off"]
+    keep = (time >= end - args.span * 1e-6) & (time <= end)
+    figure, axes = plt.subplots(**FIGURE)
+    axes.plot((time[keep] - end) * 1e6, column(waves, "v(vout)")[keep])
+    axes.set_xlabel("time before EN falls (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(args.title)
+    finish(figure, axes, args.source, args.png)
+
+
+def supply(args):
+    loads, currents = [], []
+    for item in args.runs:
+        load, log = item.split("=", 1)
+        loads.append(float(load))
+        currents.append(printed(log, "idd_reg_ua"))
+    figure, axes = plt.subplots(**FIGURE)
+    axes.plot(loads, currents, "o-")
+    axes.set_xlabel("load current (uA)")
+    axes.set_ylabel("supply current in regulation (uA)")
+    axes.set_title(args.title)
+    finish(figure, axes, args.source, args.png)
+
+
+def openloop(args):
+    volts, currents = [], []
+    for item in args.runs:
+        vout, log = item.split("=", 1)
+        volts.append(float(vout))
+        currents.append(printed(log, "iout_ua"))
+    figure, axes = plt.subplots(**FIGURE)
+    axes.plot(currents, volts, "o", label="transistors, pump core extracted")
+    if args.line:
+        open_volts, resistance_kohm = args.line
+        span = [0, max(currents) * 1.1]
+        axes.plot(span, [open_volts - resistance_kohm * 1e-3 * load for load in span], "--", label="model line")
+    axes.set_xlabel("output current (uA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(args.title)
+    axes.legend(fontsize=8)
+    finish(figure, axes, args.source, args.png)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name in ("wake", "ripple"):
+        command = commands.add_parser(name)
+        command.add_argument("run", help="cycle run folder with run.sp and cycle.raw")
+        command.add_argument("--span", type=float, default=4.0, help="us shown")
+        command.add_argument("--model", help="csv of time (s) and VOUT (V) from the model")
+        command.add_argument("--title", default="")
+        command.add_argument("--source", required=True)
+        command.add_argument("png")
+
+    command = commands.add_parser("supply")
+    command.add_argument("runs", nargs="+", help="LOAD_UA=run.log")
+    command.add_argument("--title", default="")
+    command.add_argument("--source", required=True)
+    command.add_argument("--png", required=True)
+
+    command = commands.add_parser("openloop")
+    command.add_argument("runs", nargs="+", help="VOUT=run.log")
+    command.add_argument("--line", type=float, nargs=2, metavar=("VOC_V", "ROUT_KOHM"))
+    command.add_argument("--title", default="")
+    command.add_argument("--source", required=True)
+    command.add_argument("--png", required=True)
+
+    args = parser.parse_args()
+    {"wake": wake, "ripple": ripple, "supply": supply, "openloop": openloop}[args.command](args)
+
+
+if __name__ == "__main__":
+    main()
