@@ -66,7 +66,7 @@ setup: $(SETUP)
 $(SETUP): requirements.txt
 	@mkdir -p $(@D)
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem verilator magic signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem verilator magic iverilog vvp yosys openroad sta signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
 # main job: one cycle run at the typical corner
