@@ -191,6 +191,9 @@ module fujel_seq_tb;
           $sformatf("%s: READY within 3 cycles of the first above after clk_en", name));
     check(t_regulation >= 0 && t_regulation - t_release <= WAKE_LIMIT,
           $sformatf("%s: VOUT at 4.80 V within 10 us", name));
+    $display("%s: comp_en %0.1f, clk_en %0.1f, above %0.1f, READY %0.1f, VOUT at 4.80 V %0.1f ns after the release",
+             name, t_comp_en - t_release, t_clk_en - t_release, t_above - t_release, t_ready - t_release,
+             t_regulation - t_release);
   endtask
 
   // skip regulation for a number of cycles, then the mean of the last microsecond
@@ -211,6 +214,7 @@ module fujel_seq_tb;
     check(clk_en && ready, $sformatf("%s: clk_en and READY held in regulation", name));
     check(sum / samples >= VOUT_LOW && sum / samples <= VOUT_HIGH,
           $sformatf("%s: mean VOUT %0.3f V within 4.80 to 5.20 V", name, sum / samples));
+    $display("%s: %0d trips, mean VOUT %0.4f V over the last microsecond", name, trips - first_trip, sum / samples);
   endtask
 
   // power-down by EN or RST_N, judged 3 ns later, before any clock edge; takes one cycle
