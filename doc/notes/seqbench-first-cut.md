@@ -17,3 +17,23 @@ netlist. Four faults were met while it was set up.
 - The first script cleared `*.log` in its run folder, which under signoff is `$SIGNOFF_DIR` and
   holds signoff's own `command.log`, so `signoff sim` stopped with a missing file. The script now
   removes only the files that it writes itself.
+
+## Results
+
+The figures below come from `signoff sim signoff/fujel.toml seqbench --corner tt` on f602de0,
+with the real-number model at its default parameters, 10 uA of load, VDD 1.8 V and VREF 1.2 V.
+The bench ran in 2.9 s. It runs at the typical corner only, because no corner bears on the logic.
+
+| figure | RTL | netlist |
+|---|---|---|
+| failures | 0 | 0 |
+| cells (18 dfrtp_1 and 4 dfstp_1 among them) | | 63 |
+| EN to comp_en, wake-up from 0 V | 90 ns | 91 ns |
+| EN to clk_en | 730 ns | 731 ns |
+| EN to READY | 2010 ns | 2011 ns |
+| EN to VOUT at 4.80 V | 1822.5 ns | 1822.5 ns |
+| mean VOUT over the last microsecond of the first regulation | 4.9853 V | 4.9853 V |
+
+With the planted fault `tests/faults/seq_settle_skipped.patch` the bench reported 12 failures
+(4 on the RTL, 8 on the netlist), and `signoff run --only faults` on a copy without the clock
+generator's fault caught it through seq_bench.
