@@ -134,7 +134,7 @@ module fujel_seq_tb;
     end
   end
 
-  // one transfer at most after a trip: from the second falling clock edge on, VOUT must not rise
+  // at most one transfer follows a trip, so VOUT must not rise from the second falling clock edge on
   int trip_edges = 0;
   real vout_stopped = 0.0;
   bit trip_failed = 0;
@@ -153,7 +153,7 @@ module fujel_seq_tb;
     end
   end
 
-  // steps; every task keeps the stimulus 10 ns after a falling edge of CLK
+  // steps, each keeping the stimulus 10 ns after a falling edge of CLK
   task automatic cycles(input int count);
     #(count * PERIOD);
   endtask
@@ -217,7 +217,7 @@ module fujel_seq_tb;
     $display("%s: %0d trips, mean VOUT %0.4f V over the last microsecond", name, trips - first_trip, sum / samples);
   endtask
 
-  // power-down by EN or RST_N, judged 3 ns later, before any clock edge; takes one cycle
+  // power-down is judged 3 ns after EN or RST_N falls, before any clock edge, and the task takes one cycle
   task automatic power_down(input string name, input bit by_reset, input bit stop_clock);
     edges_power_down = edges;
     if (stop_clock) clk_run = 1'b0;
