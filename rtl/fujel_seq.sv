@@ -14,8 +14,9 @@ module fujel_seq #(
   output logic busy
 );
 
-  localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
-  localparam int HOLD_WIDTH = $clog2(HOLD_CYCLES + 1);
+  localparam int COUNT_WIDTH = $clog2(HOLD_CYCLES + SETTLE_CYCLES);
+  localparam logic [COUNT_WIDTH-1:0] HOLD = COUNT_WIDTH'(HOLD_CYCLES);
+  localparam logic [COUNT_WIDTH-1:0] SETTLE_START = COUNT_WIDTH'(HOLD_CYCLES + SETTLE_CYCLES - 1);
 
   // power-down needs no clock: EN low or RST_N low clears the run state at once
   logic run_n;
@@ -45,35 +46,36 @@ module fujel_seq #(
     if (!reset_sync_n) above_pipe <= '0;
     else above_pipe <= {above_pipe[0], above};
 
-  // wake-up: bias first, pump clock after the settle count
+  // One counter serves the settle count and the divider hold, which never run together, to keep
+  // the register leakage in power-down low. Wake-up loads it above HOLD and counts the settle
+  // period down to HOLD, where it rests while awake; power-down counts the hold from HOLD to zero.
   logic awake;
-  logic [SETTLE_WIDTH-1:0] settle_count;
+  logic [COUNT_WIDTH-1:0] count;
 
+  // wake-up: bias first, pump clock after the settle count
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       awake <= 1'b0;
-      settle_count <= '0;
       clk_en <= 1'b0;
       ready <= 1'b0;
     end else if (enable_pipe[1]) begin
       awake <= 1'b1;
-      if (settle_count != SETTLE_WIDTH'(SETTLE_CYCLES)) settle_count <= settle_count + 1'b1;
-      else clk_en <= 1'b1;
+      if (awake && count == HOLD) clk_en <= 1'b1;
       if (clk_en && above_pipe[1]) ready <= 1'b1;
     end
 
-  // divider hold after power-down; reset presets it, so the count runs once reset is released
-  logic [HOLD_WIDTH-1:0] hold_count;
-
+  // settle count while awake, then the divider hold after power-down; reset presets the hold, so
+  // it runs once reset is released
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      hold_count <= HOLD_WIDTH'(HOLD_CYCLES);
+      count <= HOLD;
       busy <= 1'b1;
-    end else if (awake) begin
-      hold_count <= HOLD_WIDTH'(HOLD_CYCLES);
+    end else if (enable_pipe[1]) begin
       busy <= 1'b1;
-    end else if (hold_count != '0) begin
-      hold_count <= hold_count - 1'b1;
+      if (!awake) count <= SETTLE_START;
+      else if (count != HOLD) count <= count - 1'b1;
+    end else if (count != '0) begin
+      count <= (count > HOLD ? HOLD : count) - 1'b1;
     end else begin
       busy <= 1'b0;
     end

@@ -23,8 +23,12 @@ dropped. The committed settings still miss the 0.5 uA row by 0.046 uA. The 22 re
 dfrtp_1 and 4 dfstp_1, 35.4 and 40.1 nW each by their cell leakage) take 0.797 uW, which is
 0.41 uA, and leave 0.09 uA for about 50 gates and the clock buffers.
 
-The remaining step is in the RTL, which this note does not change. The settle count (5 bits)
-runs only while the macro is awake and the hold count (7 bits) only while it is not, so one
-counter could serve both and save about 5 registers (about 0.09 uA). Otherwise the budget moves
-to the measured figure, and idd_pd_ua in cycle and pdstop rises by 0.05 uA, against a 2 uA
-row whose ff figure in the README is 0.66 uA (schematic, whole run of be09006).
+The remaining step was in the RTL. The settle count (5 bits) runs only while the macro is awake
+and the hold count (7 bits) only while it is not, so `rtl/fujel_seq.sv` now has one 7-bit counter
+for both. Wake-up loads it with 115 and counts the settle period down to 100, where it rests while
+awake, and power-down counts the hold from 100 to zero, so the 16 edges from comp_en to clk_en and
+the 100-cycle hold are unchanged. The sequencer has 17 registers, and `signoff sim signoff/fujel.toml
+seqflow --corner tt` gave 61 cells, 690.7 um2 and 0.443 uA at ff_100C_1v95, with every slack
+positive (setup 9.724 and 9.868 ns, hold 0.094 and 0.057 ns at the slow and fast corners). The
+sequencer bench and the reset test passed on the new RTL (seqbench 0 failures on the RTL and on
+its 59-cell netlist, seqreset 0 unknown outputs).
