@@ -99,7 +99,7 @@ in for a check that signoff cannot make and is listed in `signoff/pending`.
 | fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
 | fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
 | fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
-| fujel_seq | `rtl/fujel_seq.sv` | EN and RST_N synchronisers, asynchronous power-down, settle count, divider hold count, READY |
+| fujel_seq | `rtl/fujel_seq.sv`, `flow/` | EN and RST_N synchronisers, asynchronous power-down, one counter for the settle count and the divider hold, READY; placed and routed on sky130hd by `flow/seqflow.sh` |
 
 The schematics are the sources, edited in xschem or as text. The sequencer runs in ngspice through
 d_cosim, compiled by Verilator from `rtl/fujel_seq.sv` behind `rtl/fujel_seq_cosim.v`, which gives
@@ -119,6 +119,9 @@ gates with holding devices, so none of its nodes is ever left floating.
 | comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
 | divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
 | pump | pump with bench-made phases | iout_ua and start-up |
+| seqbench | sequencer RTL and its own Yosys netlist on sky130_fd_sc_hd, with the CLK pin gate, around the real-number model, self-checking, in Icarus | failures, cells |
+| seqreset | sequencer RTL held in reset from X with CLK running and stopped, EN low and high, in Icarus | unknown_outputs, reset_value_errors, gate_edges_in_reset |
+| seqflow | the kit's stock OpenROAD flow on sky130hd at 40 ns, then OpenSTA on the routed netlist at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | route_violations, antenna_nets, setup and hold slacks, leakage_ff_ua, cells, area_um2 |
 
 Stress, the regulation mean and the ripple are measured by `tools/cycle_post.py` from the raw file
 and ngspice's expanded listing. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS)
