@@ -7,7 +7,7 @@ BUILD := build
 CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq layout wells figures cycle test clean
+.PHONY: all setup netlists seq layout wells figures crossings cycle test clean
 
 all: netlists seq
 
@@ -66,12 +66,20 @@ setup: $(SETUP)
 $(SETUP): requirements.txt
 	@mkdir -p $(@D)
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem verilator magic signoff iverilog vvp; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem verilator magic iverilog vvp yosys openroad sta signoff; do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@touch $@
 
 # main job: one cycle run at the typical corner
 cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES := clkphase comp divdis pump
+
+crossings: setup netlists layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --samples 0 -j 2 --out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
 test: setup netlists seq layout wells
