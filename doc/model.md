@@ -80,9 +80,10 @@ for the same state. The wake-up time runs from EN at half supply to VOUT first a
 The bench prints wake_err_pct, both wake-up times, the model's mean VOUT from 5 to 6 us and every
 parameter. Any failed run, missing figure or unreadable value ends it with a non-zero exit.
 
-Results of `signoff sim signoff/fujel.toml model --corner C --samples 0 -j 1` with the bench of
-e9febd9, one corner at a time, with the pump core extracted and the other blocks from their
-schematics:
+Results of `signoff sim signoff/fujel.toml model --corner C --samples 0 -j 1` at e9febd9 and again
+at 357353d (after the sequencer's single counter), with the same figures, one corner at a time, with
+the pump core extracted and the other blocks from their schematics. The run time is the range of
+these runs, with other work on the machine:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -92,4 +93,4 @@ schematics:
 | vout_mean_model_v (20 uA) | 4.985 | 4.974 | 4.970 |
 | pump_iout_low_ua (3.5 V), pump_iout_high_ua (5.0 V) | 100.3, 64.2 | 79.8, 51.6 | 104.5, 72.5 |
 | pump_open_v, pump_rout_kohm | 7.672, 41.6 | 7.740, 53.1 | 8.399, 46.9 |
-| bench run time | 43 s | 65 s | 56 s |
+| bench run time | 43 to 67 s | 63 to 66 s | 50 to 56 s |
