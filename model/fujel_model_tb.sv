@@ -79,6 +79,20 @@ module fujel_model_tb;
     last_time = $realtime;
   end
 
+  // VOUT every 10 ns from EN rising, for the datasheet's wake-up curve
+  integer trace;
+
+  initial begin
+    trace = $fopen("model_wake.csv", "w");
+    $fdisplay(trace, "time_s,vout_v");
+    #(ENABLE_AT);
+    repeat (400) begin
+      $fdisplay(trace, "%.4e,%.5f", ($realtime - ENABLE_AT) * 1e-9, vout);
+      #10;
+    end
+    $fclose(trace);
+  end
+
   initial begin
     #(MEAN_TO + 1);
     if (reached < 0) begin
