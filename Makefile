@@ -41,11 +41,31 @@ wells: $(PUMP_MAG)
 	@grep "^well tie" $(BUILD)/layout/wells.log; grep -q "^well ties checked" $(BUILD)/layout/wells.log \
 	  && ! grep -q "^well tie:" $(BUILD)/layout/wells.log
 
-# committed layout picture, drawn from the GDS with the klayout module
+# committed pictures: the layout from the GDS with the klayout module, and the datasheet's curves
+# from the last whole run (RUN, left by make test) and an open-loop sweep at tt; SOURCE names them
 PYTHON_EXE ?= python3
+RUN ?= $(BUILD)/signoff/fujel/spec
+SOURCE ?= $(shell git rev-parse --short HEAD)
+SWEEP := $(BUILD)/iopen_sweep/spec/iopen
+PLOT := python3 tools/datasheet_plots.py
 
 figures: $(PUMP_MAG)
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/fujel_pump.gds fujel_pump doc/img/fujel_pump_layout.png
+	signoff sim signoff/fujel.toml iopen --corner tt --at vout_held=3.5,4.0,4.5,5.0,5.5,6.0 --samples 0 -j 2 \
+	  --out $(BUILD)/iopen_sweep
+	$(PLOT) wake $(RUN)/cycle/tt_iload_2e-05 --model $(RUN)/model/tt/model/model_wake.csv --span 4 \
+	  --title "wake-up at tt, 20 uA" --source "the whole run of $(SOURCE)" doc/img/wake_tt.png
+	$(PLOT) ripple $(RUN)/cycle/ff_iload_2e-05 --span 2 \
+	  --title "regulation at ff, 20 uA" --source "the whole run of $(SOURCE)" doc/img/ripple_ff.png
+	$(PLOT) supply 0=$(RUN)/cycle/tt_iload_0/run.log 10=$(RUN)/cycle/tt_iload_1e-05/run.log \
+	  20=$(RUN)/cycle/tt_iload_2e-05/run.log --title "supply current in regulation at tt" \
+	  --source "the whole run of $(SOURCE)" --png doc/img/supply_tt.png
+	$(PLOT) openloop $(foreach v,3.5 4.0 4.5 5.0 5.5 6.0,$(v)=$(SWEEP)/tt_vout_held_$(v)/run.log) \
+	  --line $$(grep -h '^pump_open_v' $(RUN)/model/tt/command.log | awk '{print $$3}') \
+	  $$(grep -h '^pump_rout_kohm' $(RUN)/model/tt/command.log | awk '{print $$3}') \
+	  --divider $$(grep -h '^div_mohm' $(RUN)/model/tt/command.log | awk '{print $$3}') \
+	  --title "open-loop output at tt" --source "an iopen sweep and the model bench of $(SOURCE)" \
+	  --png doc/img/openloop_tt.png
 
 # sequencer for ngspice's d_cosim
 SEQ_LIB := $(BUILD)/seq/fujel_seq_cosim.so

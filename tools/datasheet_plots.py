@@ -30,13 +30,22 @@ def printed(log, name):
     return float(match[1])
 
 
+def swept(items, name):
+    """X=run.log pairs as the X values and the figure each log printed."""
+    pairs = [item.split("=", 1) for item in items]
+    return [float(x) for x, _ in pairs], [printed(log, name) for _, log in pairs]
+
+
 def column(waves, name):
     return waves.data[:, waves.columns[name]]
 
 
-def finish(figure, axes, source, path):
+def finish(figure, axes, args, path, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(args.title)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"drawn by tools/datasheet_plots.py from {source}", fontsize=6, color="0.4")
+    figure.text(0.01, 0.01, f"drawn by tools/datasheet_plots.py from {args.source}", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     plt.close(figure)
@@ -55,11 +64,8 @@ def wake(args):
         model_vout = [float(row[1]) for row in rows[1:]]
         axes.plot(model_time, model_vout, "--", label="real-number model")
     axes.axhline(4.8, color="0.5", lw=0.8)
-    axes.set_xlabel("time after EN rises (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(args.title)
     axes.legend(loc="lower right", fontsize=8)
-    finish(figure, axes, args.source, args.png)
+    finish(figure, axes, args, args.png, "time after EN rises (us)", "VOUT (V)")
 
 
 def ripple(args):
@@ -69,43 +75,28 @@ def ripple(args):
     keep = (time >= end - args.span * 1e-6) & (time <= end)
     figure, axes = plt.subplots(**FIGURE)
     axes.plot((time[keep] - end) * 1e6, column(waves, "v(vout)")[keep])
-    axes.set_xlabel("time before EN falls (us)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(args.title)
-    finish(figure, axes, args.source, args.png)
+    finish(figure, axes, args, args.png, "time before EN falls (us)", "VOUT (V)")
 
 
 def supply(args):
-    loads, currents = [], []
-    for item in args.runs:
-        load, log = item.split("=", 1)
-        loads.append(float(load))
-        currents.append(printed(log, "idd_reg_ua"))
+    loads, currents = swept(args.runs, "idd_reg_ua")
     figure, axes = plt.subplots(**FIGURE)
     axes.plot(loads, currents, "o-")
-    axes.set_xlabel("load current (uA)")
-    axes.set_ylabel("supply current in regulation (uA)")
-    axes.set_title(args.title)
-    finish(figure, axes, args.source, args.png)
+    finish(figure, axes, args, args.png, "load current (uA)", "supply current in regulation (uA)")
 
 
 def openloop(args):
-    volts, currents = [], []
-    for item in args.runs:
-        vout, log = item.split("=", 1)
-        volts.append(float(vout))
-        currents.append(printed(log, "iout_ua"))
+    volts, currents = swept(args.runs, "iout_ua")
     figure, axes = plt.subplots(**FIGURE)
     axes.plot(currents, volts, "o", label="transistors, pump core extracted")
     if args.line:
         open_volts, resistance_kohm = args.line
-        span = [0, max(currents) * 1.1]
-        axes.plot(span, [open_volts - resistance_kohm * 1e-3 * load for load in span], "--", label="model line")
-    axes.set_xlabel("output current (uA)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title(args.title)
+        divider_mohm = args.divider or float("inf")
+        volts_line = [min(volts) - 0.5, max(volts) + 0.5]
+        net = [((open_volts - v) / resistance_kohm * 1e3 - v / divider_mohm) for v in volts_line]
+        axes.plot(net, volts_line, "--", label="model: open-loop line less the divider")
     axes.legend(fontsize=8)
-    finish(figure, axes, args.source, args.png)
+    finish(figure, axes, args, args.png, "output current (uA)", "VOUT (V)")
 
 
 def main():
@@ -130,6 +121,7 @@ def main():
     command = commands.add_parser("openloop")
     command.add_argument("runs", nargs="+", help="VOUT=run.log")
     command.add_argument("--line", type=float, nargs=2, metavar=("VOC_V", "ROUT_KOHM"))
+    command.add_argument("--divider", type=float, metavar="MOHM", help="divider resistance, loading VOUT")
     command.add_argument("--title", default="")
     command.add_argument("--source", required=True)
     command.add_argument("--png", required=True)
