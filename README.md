@@ -134,12 +134,15 @@ sequencer, because Verilator draws no current.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which judges every
 figure against the specification), ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic,
-GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`
-(spicelib is imported only by a test that records what it gets wrong).
+Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scripts under
+`$FLOW_HOME`, OpenSTA, GNU make, Python 3 and the sky130A PDK under `$PDK_ROOT`. The Python packages are in `requirements.txt`
+(spicelib is imported only by a test that records what it gets wrong, and matplotlib only by the datasheet's plot script).
 
 | command | what it does |
 |---|---|
 | `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), outside CI |
+| `make figures` | the layout picture and the datasheet's curves, from the last whole run of `make test` |
 | `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run signoff/fujel_pump.toml` (the pump core alone) and `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. The last line of
@@ -174,5 +177,6 @@ measurement reads raw files with numpy.
 
 ## Documents
 
-`doc/design_review.rst` holds the review findings with the rows that cover them, and `doc/notes/`
-one short note for each design failure met, with its cause and fix.
+`doc/datasheet.md` is the macro's datasheet, `doc/model.md` the reference of the real-number
+model, `doc/design_review.rst` holds the review findings with the rows that cover them, and
+`doc/notes/` one short note for each design failure met, with its cause and fix.
