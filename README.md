@@ -27,10 +27,13 @@ leakage and wakes in a few microseconds.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 8531306 (`signoff run
+Every figure below comes from the clean-clone `.ci/run` of 239c797 (`signoff run
 signoff/fujel.toml` and `signoff run signoff/fujel_pump.toml`), with the pump core simulated from
 its extracted layout (Magic, capacitance only) and the other blocks from their schematics, and the
-sequencer in Verilator. Rows marked open are listed in `signoff/pending` with their reasons.
+sequencer in Verilator. The transistor figures equal those of the run of 8531306, before the
+sequencer's two counters became one, to every printed digit. The model rows compare the
+real-number model with the transistors, and the seq rows judge the sequencer's RTL, its Yosys
+netlist and its routed layout. Rows marked open are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -58,12 +61,25 @@ sequencer in Verilator. Rows marked open are listed in `signoff/pending` with th
 | comp_decision, rising / falling (own) | 20 ns at most | 7.0 / 7.0 ns | 8.0 / 8.5 ns | 5.0 / 4.9 ns | met |
 | comp_startup (own) | 640 ns at most | 15.0 ns | 19.7 ns | 11.6 ns | met |
 | pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | met on the extracted core |
-| model_wake, seq_bench, seq_reset, seq_route, seq slacks | | | | | open, not built |
+| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 1.66% | 1.95% | 0.04% | met |
+| div_ratio, divider at 5.0 V (own) | 4.10 to 4.19 | 4.1433 | 4.1435 | 4.1431 | met |
+| seq_bench, failures on the RTL and on its netlist | 0 | 0 | | | met |
+| seq_reset, unknown outputs after reset | 0 | 0 | | | met |
+| seq_reset_values, seq_reset_clock_gate (own) | 0 | 0, 0 | | | met |
+| seq_route, routing violations | 0 | 0 | | | met |
+| seq_setup_slow / seq_hold_slow, ss_100C_1v60, 5% derate | 0 ns at least | 9.724 / 0.094 ns | | | met |
+| seq_setup_fast / seq_hold_fast, ff_n40C_1v95, 5% derate | 0 ns at least | 9.868 / 0.057 ns | | | met |
+| seq_leakage, routed sequencer at ff_100C_1v95 (own) | 0.5 uA at most | 0.443 uA | | | met |
+| seq_antenna (own) | 0 | 0 | | | met |
 
-The planted faults were caught in the same run: `tests/faults/clkgen_rest_high.patch` (a phase-2
-NOR latch that loses its stop input) turns phase_rest_low into a miss, and
-`tests/faults/pump_dnw_tie.patch` (the deep n-well of stage 2 drawn without its tie) is reported
-by the well-tie check `make wells`.
+The four planted faults were caught in the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/clkgen_rest_high.patch` | a phase-2 NOR latch loses its stop input | phase_rest_low (clkphase) |
+| `tests/faults/div_trim_point.patch` | a divider trim segment entered at a tenth of its length, which moves the model's divider ratio | div_ratio (divdis) |
+| `tests/faults/pump_dnw_tie.patch` | the deep n-well of stage 2 drawn without its tie | the well-tie check `make wells` |
+| `tests/faults/seq_settle_skipped.patch` | the settle count skipped, so the pump clock starts with the bias | seq_bench (seqbench) |
 
 ## Pump core layout
 
@@ -158,10 +174,11 @@ bring it under 5 minutes with the figures held (see the note on the largest step
 deck). In the CI run of 8531306, with eight side by side and the pump core extracted, each of the
 17 cycle runs took 6.4 to 7.6 minutes.
 
-The whole `.ci/run` of 8531306 on a clean clone with an empty HOME took 22.5 minutes on 8 cores
+The whole `.ci/run` of 239c797 on a clean clone with an empty HOME took 26.0 minutes on 8 cores
 (the set-up, the layout, the measurement tests and both configurations, of which the rows of
-signoff/fujel.toml took 19.8 minutes and its planted fault 1.3 minutes). It ended SIGNOFF PASS
-for fujel_pump and SIGNOFF OPEN for fujel.
+signoff/fujel.toml took 22.4 minutes and its three planted faults 2.2 minutes; the model bench
+took 1.6 to 2.2 minutes a corner). It ended SIGNOFF PASS for fujel_pump and SIGNOFF OPEN for
+fujel.
 
 ## Listed misses
 
