@@ -178,7 +178,9 @@ The whole `.ci/run` of 239c797 on a clean clone with an empty HOME took 26.0 min
 (the set-up, the layout, the measurement tests and both configurations, of which the rows of
 signoff/fujel.toml took 22.4 minutes and its three planted faults 2.2 minutes; the model bench
 took 1.6 to 2.2 minutes a corner). It ended SIGNOFF PASS for fujel_pump and SIGNOFF OPEN for
-fujel.
+fujel. The run of bc4f5aa, which adds the datasheet, its plot script and this
+README, took 23.3 minutes, gave the same figures, caught the same four faults and ended the
+same way.
 
 ## Listed misses
 
