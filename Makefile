@@ -61,9 +61,7 @@ figures: $(PUMP_MAG)
 	  20=$(RUN)/cycle/tt_iload_2e-05/run.log --title "supply current in regulation at tt" \
 	  --source "the whole run of $(SOURCE)" --png doc/img/supply_tt.png
 	$(PLOT) openloop $(foreach v,3.5 4.0 4.5 5.0 5.5 6.0,$(v)=$(SWEEP)/tt_vout_held_$(v)/run.log) \
-	  --line $$(grep -h '^pump_open_v' $(RUN)/model/tt/command.log | awk '{print $$3}') \
-	  $$(grep -h '^pump_rout_kohm' $(RUN)/model/tt/command.log | awk '{print $$3}') \
-	  --divider $$(grep -h '^div_mohm' $(RUN)/model/tt/command.log | awk '{print $$3}') \
+	  --model-log $(RUN)/model/tt/command.log \
 	  --title "open-loop output at tt" --source "an iopen sweep and the model bench of $(SOURCE)" \
 	  --png doc/img/openloop_tt.png
 

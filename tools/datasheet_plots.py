@@ -89,9 +89,10 @@ def openloop(args):
     volts, currents = swept(args.runs, "iout_ua")
     figure, axes = plt.subplots(**FIGURE)
     axes.plot(currents, volts, "o", label="transistors, pump core extracted")
-    if args.line:
-        open_volts, resistance_kohm = args.line
-        divider_mohm = args.divider or float("inf")
+    if args.model_log:
+        open_volts = printed(args.model_log, "pump_open_v")
+        resistance_kohm = printed(args.model_log, "pump_rout_kohm")
+        divider_mohm = printed(args.model_log, "div_mohm")
         volts_line = [min(volts) - 0.5, max(volts) + 0.5]
         net = [((open_volts - v) / resistance_kohm * 1e3 - v / divider_mohm) for v in volts_line]
         axes.plot(net, volts_line, "--", label="model: open-loop line less the divider")
@@ -120,8 +121,7 @@ def main():
 
     command = commands.add_parser("openloop")
     command.add_argument("runs", nargs="+", help="VOUT=run.log")
-    command.add_argument("--line", type=float, nargs=2, metavar=("VOC_V", "ROUT_KOHM"))
-    command.add_argument("--divider", type=float, metavar="MOHM", help="divider resistance, loading VOUT")
+    command.add_argument("--model-log", help="the model bench's log, whose pump line and divider are drawn")
     command.add_argument("--title", default="")
     command.add_argument("--source", required=True)
     command.add_argument("--png", required=True)
