@@ -25,7 +25,9 @@ cout vout 0 20p
 bload vout 0 i={iload}*tanh(v(vout)/0.2)
 cready ready 0 20f
 
-.tran 0.1n {t_stop}
+* largest step 0.3 ns, below it the truncation error sets the step; the figures agree with 0.1 ns
+* and 0.05 ns runs, and the run takes about a third less time
+.tran 0.1n {t_stop} 0 0.3n
 
 * supply current in regulation and in settled power-down; the power-down figure adds the
 * sequencer's 0.5 uA leakage budget, because Verilator draws no current

@@ -70,4 +70,13 @@ cw_above above VSS 5f
 cw_vfb vfb VSS 5f
 cw_clk_i clk_i VSS 10f
 
+* sequencer inputs as routed, with wire from the flow's SPEF and pins from the tt Liberty
+* a bare receiver output is kicked 0.3 V past a rail at each edge
+* en_i: 1.5 fF of wire and an and2_1 A pin
+cw_en_i en_i VSS 3f
+* rst_i: 2.4 fF of wire, an and2_1 B pin and two dfrtp_1 RESET_B pins
+cw_rst_i rst_i VSS 11f
+* above_i: 1.8 fF of wire and a dfrtp_1 D pin
+cw_above_i above_i VSS 4f
+
 .ends fujel
