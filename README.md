@@ -27,30 +27,30 @@ leakage and wakes in a few microseconds.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of 239c797 (`signoff run
-signoff/fujel.toml` and `signoff run signoff/fujel_pump.toml`), with the pump core simulated from
-its extracted layout (Magic, capacitance only) and the other blocks from their schematics, and the
-sequencer in Verilator. The transistor figures equal those of the run of 8531306, before the
-sequencer's two counters became one, to every printed digit. The model rows compare the
-real-number model with the transistors, and the seq rows judge the sequencer's RTL, its Yosys
-netlist and its routed layout. Rows marked open are listed in `signoff/pending` with their reasons.
+The figures below come from the whole `signoff run signoff/fujel.toml` of d1507fe, with the pump
+core simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
+schematics, and the sequencer in Verilator. The pump core's own row (pump_open_loop) comes from
+`signoff run signoff/fujel_pump.toml` in the clean-clone `.ci/run` of 239c797, as nothing that it
+simulates has changed since. The model rows compare the real-number model with the transistors, and
+the seq rows judge the sequencer's RTL, its Yosys netlist and its routed layout. Rows marked open
+are listed in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.017 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.037 / 4.981 V | 5.043 / 4.961 V | 5.006 / 4.984 V | met |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.944 to 5.052 V | | | met |
+| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.021 V | | | met |
+| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.035 / 4.981 V | 5.043 / 4.965 V | 4.990 / 4.983 V | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.942 to 5.052 V | | | met |
 | wake at 20 uA | 10 us at most | 2.02 us | 2.43 us | 1.90 us | met |
 | open_loop, 20 samples | 35 uA at least | | 47.53 to 47.67 uA | | met |
-| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.26 V | 3.01 V | 3.33 V | met |
+| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.26 V | 3.01 V | 3.34 V | met |
 | stress_vgb_5v | 5.5 V at most | 3.26 V | 3.06 V | 3.47 V | met |
-| stress_vds_5v | 6.0 V at most | 5.20 V | 5.16 V | 5.20 V | met |
-| stress_lv | 2.1 V at most | 1.98 V | 1.92 V | 2.193 V | open (ff: p2 driver at the first overlap after a wake-up) |
+| stress_vds_5v | 6.0 V at most | 5.20 V | 5.17 V | 5.20 V | met |
+| stress_lv | 2.1 V at most | 1.98 V | 1.83 V | 2.192 V | open (ff: p2 driver at the first overlap after a wake-up) |
 | pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | met |
 | pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.079 mV | 0.22 mV | 0.33 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 143.7 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 143.7 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 332 mV | 300 mV | 301 mV | missed at ff, gates nothing |
+| iq_reg at 10 uA | 400 uA at most | 142.9 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 142.9 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 331 mV | 299 mV | 299 mV | missed at ff, gates nothing |
 | dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.035 V | 0.034 V | 0.035 V | met |
 | pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.23 mV | 0.28 mV | met |
 | pd_clock_stopped_current (own) | 2 uA at most | | 0.76 uA | 0.85 uA | met |
@@ -72,7 +72,8 @@ netlist and its routed layout. Rows marked open are listed in `signoff/pending` 
 | seq_leakage, routed sequencer at ff_100C_1v95 (own) | 0.5 uA at most | 0.443 uA | | | met |
 | seq_antenna (own) | 0 | 0 | | | met |
 
-The four planted faults were caught in the same run:
+The three faults of signoff/fujel.toml were caught in the run of d1507fe, and the layout fault in
+the `.ci/run` of 239c797:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -166,21 +167,18 @@ Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scr
 that failed is listed in `signoff/pending`, which holds every row not met and every part not built
 yet, each with its reason.
 
-One cycle run took 5 min 36 s at ss with 20 uA by itself (`signoff sim signoff/fujel.toml cycle
---corner ss --at iload=20e-6 --samples 0 -j 1`, schematic of be09006), which is over the 5
-minutes aimed at. The deck keeps 0.1 ns steps, because larger steps moved the ss figures by more
-than 1% of their limit windows, and the KLU solver, device bypass and a shorter power-down did not
-bring it under 5 minutes with the figures held (see the note on the largest step of the cycle
-deck). In the CI run of 8531306, with eight side by side and the pump core extracted, each of the
-17 cycle runs took 6.4 to 7.6 minutes.
+One cycle run took 4 min 3 s at ss with 20 uA by itself (`signoff sim signoff/fujel.toml cycle
+--corner ss --at iload=20e-6 --samples 0 -j 1`, pump core extracted, tree of d1507fe), within the 5
+minutes aimed at. The deck's largest step is 0.3 ns, and below it the truncation error sets the
+step. Its figures agree with runs at 0.1 and 0.05 ns to 1% of each row's limit window (see the note on
+the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of d1507fe, with
+eight side by side, each of the 17 cycle runs took 3.5 to 4.9 minutes, the rows took 14.3 minutes
+and the three planted faults 2.2 minutes.
 
-The whole `.ci/run` of 239c797 on a clean clone with an empty HOME took 26.0 minutes on 8 cores
-(the set-up, the layout, the measurement tests and both configurations, of which the rows of
-signoff/fujel.toml took 22.4 minutes and its three planted faults 2.2 minutes; the model bench
-took 1.6 to 2.2 minutes a corner). It ended SIGNOFF PASS for fujel_pump and SIGNOFF OPEN for
-fujel. The run of bc4f5aa, which adds the datasheet, its plot script and this
-README, took 23.3 minutes, gave the same figures, caught the same four faults and ended the
-same way.
+The whole `.ci/run` of 991abd1, the tree before the 0.3 ns step, took 24.2 minutes on a clean clone
+with an empty HOME on 8 cores (the set-up, the layout, the measurement tests and both
+configurations). It ended SIGNOFF PASS for fujel_pump and SIGNOFF OPEN for fujel, with stress_lv
+the only open row, and caught all four planted faults.
 
 ## Listed misses
 

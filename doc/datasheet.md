@@ -59,27 +59,28 @@ to VOUT while the comparator's inputs still see it, and CLK is then gated at the
 
 ## Results
 
-The figures come from the clean-clone `.ci/run` of 239c797, with the pump core simulated from its
-extracted layout (Magic, capacitance only) and the other blocks from their schematics. The
-corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,
-85 C, low). The load is a sink of up to 20 uA on 20 pF.
+The figures come from the whole `signoff run signoff/fujel.toml` of d1507fe, and the pump core's
+own row from the clean-clone `.ci/run` of 239c797, with the pump core simulated from its extracted
+layout (Magic, capacitance only) and the other blocks from their schematics. The corners are tt
+(1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The
+load is a sink of up to 20 uA on 20 pF.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| mean VOUT at 10 uA | 4.80 to 5.20 V | 5.017 V | | | transistors, extracted core |
-| mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.037 / 4.981 V | 5.043 / 4.961 V | 5.006 / 4.984 V | transistors, extracted core |
-| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.944 to 5.052 V | | | transistors, extracted core |
+| mean VOUT at 10 uA | 4.80 to 5.20 V | 5.021 V | | | transistors, extracted core |
+| mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.035 / 4.981 V | 5.043 / 4.965 V | 4.990 / 4.983 V | transistors, extracted core |
+| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.942 to 5.052 V | | | transistors, extracted core |
 | wake-up to 4.80 V at 20 uA | 10 us at most | 2.02 us | 2.43 us | 1.90 us | transistors, extracted core |
 | open-loop current at 5.0 V, 20 mismatch samples | 35 uA at least | | 47.53 to 47.67 uA | | transistors, extracted core |
 | open-loop current of the pump core alone at 5.0 V | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | extracted core |
-| g5v0d10v5 gate-source / gate-bulk | 5.5 V at most | 3.26 / 3.26 V | 3.01 / 3.06 V | 3.33 / 3.47 V | transistors, extracted core |
-| g5v0d10v5 drain-source | 6.0 V at most | 5.20 V | 5.16 V | 5.20 V | transistors, extracted core |
-| any pair of a 1.8 V device | 2.1 V at most | 1.98 V | 1.92 V | **2.19 V** | transistors, extracted core |
+| g5v0d10v5 gate-source / gate-bulk | 5.5 V at most | 3.26 / 3.26 V | 3.01 / 3.06 V | 3.34 / 3.47 V | transistors, extracted core |
+| g5v0d10v5 drain-source | 6.0 V at most | 5.20 V | 5.17 V | 5.20 V | transistors, extracted core |
+| any pair of a 1.8 V device | 2.1 V at most | 1.98 V | 1.83 V | **2.19 V** | transistors, extracted core |
 | power-down supply current, with 0.5 uA for the sequencer | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | transistors, extracted core |
 | VOUT 2 us after EN falls | 100 mV at most | 0.08 mV | 0.22 mV | 0.33 mV | transistors, extracted core |
-| supply current in regulation at 10 uA | 400 uA at most | 143.7 uA | | | transistors, extracted core |
-| ripple at 20 uA (stretch) | 250 mV at most | 332 mV | 300 mV | **301 mV** | transistors, extracted core |
-| supply current at 10 uA (stretch) | 250 uA at most | 143.7 uA | | | transistors, extracted core |
+| supply current in regulation at 10 uA | 400 uA at most | 142.9 uA | | | transistors, extracted core |
+| ripple at 20 uA (stretch) | 250 mV at most | 331 mV | 299 mV | **299 mV** | transistors, extracted core |
+| supply current at 10 uA (stretch) | 250 uA at most | 142.9 uA | | | transistors, extracted core |
 | well junction forward voltage | 0.3 V at most | 0.035 V | 0.034 V | 0.035 V | transistors, extracted core |
 | model's wake-up against the transistors' | 15% at most | 1.66% | 1.95% | 0.04% | model and transistors |
 | sequencer setup / hold slack, 5% derate | 0 ns at least | | 9.724 / 0.094 ns (ss_100C_1v60) | 9.868 / 0.057 ns (ff_n40C_1v95) | routed sequencer |
@@ -187,10 +188,9 @@ at 0.037 V. The case is listed in signoff/pending and is not mended yet.
 | item | figure | reason |
 |---|---|---|
 | 1.8 V device stress at ff | 2.19 V against 2.1 V | At the first overlap after each wake-up the rising p1 couples through stage 1's switched p-well and Cmid1 into n2 and its pump capacitor, and lifts p2 about 0.2 V above VDD faster than the p2 driver's PMOS returns it. Three attempts are recorded (sense chains, stack node capacitors, Cmid and the p driver). |
-| ripple at ff with 20 uA (stretch) | 301 mV against 250 mV | One output transfer, the hysteresis and the comparator's delay add up to about 300 mV; a lower ripple needs two interleaved half-size pumps. |
+| ripple at ff with 20 uA (stretch) | 299 mV against 250 mV | One output transfer, the hysteresis and the comparator's delay add up to about 300 mV; a lower ripple needs two interleaved half-size pumps. |
 | pump bench start-up at ss with low passives | 0.303 V against 0.3 V | See Crossings; the macro's own wake-up stays at 0.037 V there. |
 | deep n-well ties in LVS | not checked by LVS | Magic extracts no well junction, so `make wells` follows each deep n-well from its port label instead. |
-| one cycle run within 5 minutes | 5 min 36 s at ss with 20 uA | The 0.1 ns step is needed at ss, and neither the KLU solver nor device bypass nor a shorter power-down brought the run under 5 minutes with the figures held. |
 
 The curves are drawn by `tools/datasheet_plots.py` and `tools/layout_png.py` (`make figures`)
 from the runs named under each of them and in their footers.

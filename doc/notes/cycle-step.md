@@ -1,10 +1,10 @@
 # Largest step of the cycle deck
 
 The cycle deck runs `.tran 0.1n {t_stop} 0 0.3n`. Points are written every 0.1 ns, no step is
-longer than 0.3 ns, and below that the truncation error sets the step. A cycle run at ss with
-20 uA then takes 4 min 9 s by itself (`signoff sim signoff/fujel.toml cycle --corner ss --at
-iload=20e-6 --samples 0 -j 1`, pump core extracted), against 5 min 36 s when the largest step was
-the 0.1 ns print step and all of the run's 226,000 points sat at it.
+longer than 0.3 ns, and below that the truncation error sets the step. A cycle run at ss with 20 uA
+then takes 4 min 3 s by itself (`signoff sim signoff/fujel.toml cycle --corner ss --at iload=20e-6
+--samples 0 -j 1`, pump core extracted, tree of d1507fe), against 5 min 36 s when the largest step
+was the 0.1 ns print step and all of the run's 226,000 points sat at it.
 
 ## Figures against smaller steps
 
