@@ -25,8 +25,8 @@ cout vout 0 20p
 bload vout 0 i={iload}*tanh(v(vout)/0.2)
 cready ready 0 20f
 
-* largest step 0.3 ns, below it the truncation error sets the step; the figures agree with 0.1 ns
-* and 0.05 ns runs, and the run takes about a third less time
+* largest step 0.3 ns, with the truncation error setting the step below it
+* the figures agree with 0.1 and 0.05 ns runs, and a run takes about 28% less time
 .tran 0.1n {t_stop} 0 0.3n
 
 * supply current in regulation and in settled power-down; the power-down figure adds the

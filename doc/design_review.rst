@@ -205,7 +205,7 @@ before the repairs. Figures below are from the schematic, and each names its ben
        ss, tt and ff every figure stays within 1% of its limit window of the 0.1 ns run (the
        mean at ss with 20 uA at that bound, 4.0 mV), and at ss and ff within that of a 0.05 ns
        run save the unjudged ripple at ff with no load. A run at ss with 20 uA takes 4 min 3 s
-       alone. Larger steps of 0.25 and 0.5 ns on the schematic of 29f3d47 had moved the ss
+       alone (tree of d1507fe, pump core extracted). Larger steps of 0.25 and 0.5 ns on the schematic of 29f3d47 had moved the ss
        figures, and a 0.3 ns step first stepped over the kick of F8.
      - The run times in the README and the comparison in the note on the largest step of the
        cycle deck
@@ -213,7 +213,7 @@ before the repairs. Figures below are from the schematic, and each names its ben
      - The receiver outputs en_i, rst_i and above_i carried none of the sequencer's input load,
        so each edge kicked above_i to -0.31 V and 1.92 V for under 100 ps, and that peak set
        ``stress_lv`` at ss by a figure that followed the step (1.930 V at 0.05 ns, 1.908 V at
-       0.1 ns).
+       0.1 ns, cycle at ss with no load, tree of 991abd1, pump core extracted).
      - low
      - The top cell carries the routed sequencer's input loads (3, 11 and 4 fF, from the flow's
        SPEF and the tt Liberty). The kick falls to 0.09 V, and the worst pair at ss reads 1.838

@@ -121,7 +121,9 @@ Supply current in regulation against load at tt, from the cycle runs at 0, 10 an
 The pump follows Equation (1) of "Evaluation of Charge Transfer Blocks in CP Circuit
 Topologies", Vout = (N+1)VDD - N·Iout/(f·Cp) less the ohmic and stray losses, as a ladder of
 four stages that also charges its inner nodes from 0 V. The model bench measures its parameters
-at each corner from block runs, and `doc/model.md` gives the ports, equations and parameters.
+at each corner from block runs, and `doc/model.md` gives the ports, equations and parameters. The
+table below comes from the model bench in the whole run of d1507fe, on transistors with the pump
+core extracted.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
