@@ -135,12 +135,12 @@ C {lab_pin.sym} 1620 190 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1620 160 0 0 {name=l91 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 60 0 0 {name=MNP1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 90 0 0 {name=l92 lab=nx}
-C {lab_pin.sym} 1780 60 0 0 {name=l93 lab=enb}
+C {lab_pin.sym} 1780 60 0 0 {name=l93 lab=ob}
 C {lab_pin.sym} 1820 30 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1820 60 0 0 {name=l95 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=MNP2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 0 {name=l96 lab=above}
-C {lab_pin.sym} 1780 160 0 0 {name=l97 lab=ob}
+C {lab_pin.sym} 1780 160 0 0 {name=l97 lab=enb}
 C {lab_pin.sym} 1820 130 0 0 {name=l98 lab=nx}
 C {lab_pin.sym} 1820 160 0 0 {name=l99 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 280 0 0 {name=MNN1 W=0.65 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -157,3 +157,7 @@ C {capa.sym} 2000 100 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} 2000 70 0 0 {name=l108 lab=above}
 C {lab_pin.sym} 2000 130 0 0 {name=l109 lab=VSS}
 T {wire load estimate} 2020 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 100 0 0 {name=Cnx model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 70 0 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 2200 130 0 0 {name=l111 lab=nx}
+T {output stack node, 18 fF to VDD: the enable device turning off with nx at VDD pushed it 0.17 V above VDD at ff; the enable device sits next to the output, so nx is low whenever the comparator is disabled with above low} 2020 160 0 0 0.2 0.2 {}
