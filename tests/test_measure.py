@@ -10,9 +10,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from fujel_measure import (  # noqa: E402
     MeasureError,
+    Waves,
     deck_params,
     deck_stop_time,
     first_crossing,
+    found,
     furthest_mean,
     mean_between,
     peak_to_peak,
@@ -145,6 +147,56 @@ def test_missing_node_fails(swing):
     waves = read_raw(folder / "case.raw", deck_stop_time(deck))
     with pytest.raises(MeasureError):
         waves.voltage("nowhere")
+
+
+@pytest.fixture(scope="module")
+def wells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wells")
+    deck = simulate("pwell_forward.cir", folder)
+    return read_raw(folder / "case.raw", deck_stop_time(deck)), read_listing((folder / "case.lst").read_text())
+
+
+def instances(devices, *names):
+    return [device for device in devices if device.name.split(".")[1] in names]
+
+
+def test_pwell_forward_over_lower_diffusion(wells):
+    waves, devices = wells
+    # the lower diffusion is the drain pin in pw_a and the source pin in pw_b, the other one higher
+    for name, well, expected, low, high in (("xpa", "pw_a", 0.45, 1.05e-6, 2.05e-6), ("xpb", "pw_b", 0.30, 2.55e-6, 3.55e-6)):
+        worst = stress(instances(devices, name), waves)["pw_fwd_max_v"]
+        assert worst.value == pytest.approx(expected, abs=1e-3)
+        assert worst.node == well and worst.device.startswith(f"m.{name}.")
+        assert low <= worst.time <= high
+
+
+def test_pwell_forward_in_both_orders(wells):
+    waves, devices = wells
+    assert sorted(device.kind for device in devices) == ["hv_nmos", "hv_nmos", "hv_nmos", "hv_pmos", "lv_mos"]
+    for order in (devices, devices[::-1]):
+        worst = found(stress(order, waves))
+        # the ground-bulk NMOS (0.7 V) and the PMOS's n-well (3 V) are no p-wells
+        assert worst["pw_fwd_max_v"].value == pytest.approx(0.45, abs=1e-3)
+        assert worst["pw_fwd_max_v"].node == "pw_a"
+        assert worst["pw_fwd_max_v"].device.startswith("m.xpa.")
+        # the other well holds the larger drain-source voltage
+        assert worst["vds_5v_max_v"].value == pytest.approx(4.5, abs=1e-3)
+        assert worst["vds_5v_max_v"].device.startswith("m.xpb.")
+
+
+def test_pwell_forward_without_a_well_fails(wells):
+    waves, devices = wells
+    worst = stress(instances(devices, "xpg", "xpp", "xlv"), waves)
+    assert worst["pw_fwd_max_v"].device == ""
+    with pytest.raises(MeasureError, match="no device for pw_fwd_max_v$"):
+        found(worst)
+
+
+def test_pwell_forward_missing_well_fails(wells):
+    waves, devices = wells
+    unsaved = Waves(waves.time, {key: index for key, index in waves.columns.items() if key != "v(pw_a)"}, waves.data)
+    with pytest.raises(MeasureError, match="pw_a"):
+        stress(devices, unsaved)
 
 
 def skip_wave(first, second):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of one cycle run read from its raw file and listing: stress, regulation mean and ripple."""
+"""Figures of one cycle run read from its raw file and listing: stress, p-well forward bias, regulation mean and ripple."""
 
 import argparse
 import os
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, deck_params, deck_stop_time, first_crossing, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
+from fujel_measure import MeasureError, deck_params, deck_stop_time, first_crossing, found, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
 
 TARGET_V = 5.0
 WAKE_V = 4.80
@@ -33,7 +33,7 @@ def main():
                 raise MeasureError(f"the deck sets no .param {name}")
         waves = read_raw(folder / arguments.raw, stop)
         devices = read_listing((folder / arguments.listing).read_text())
-        worst = stress(devices, waves)
+        worst = found(stress(devices, waves))
 
         # wake-up: EN at half supply to VOUT first at 4.80 V
         vout = waves.voltage("vout")
@@ -54,13 +54,10 @@ def main():
     for device in devices:
         counts[device.kind] = counts.get(device.kind, 0) + 1
     print("devices checked: " + ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items())))
-    for name, found in worst.items():
-        if found.device:
-            print(f"{name} = {found.value:.4f}")
-            print(f"worst {name}: {found.device} at {found.time * 1e6:.4f} us")
-        elif name != "dnw_fwd_max_v":
-            print(f"error: no device for {name}")
-            return 1
+    for name, figure in worst.items():
+        well = f" in well {figure.node}" if figure.node else ""
+        print(f"{name} = {figure.value:.4f}")
+        print(f"worst {name}: {figure.device}{well} at {figure.time * 1e6:.4f} us")
     if reach is None:
         print(f"wake-up: VOUT never reached {WAKE_V} V, so t_wake_us is not printed")
     else:

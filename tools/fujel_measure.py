@@ -200,7 +200,10 @@ def read_listing(text):
 
 # figures
 
-STRESS_FIGURES = ("vgs_5v_max_v", "vgb_5v_max_v", "vds_5v_max_v", "v_lv_max_v", "dnw_fwd_max_v")
+STRESS_FIGURES = ("vgs_5v_max_v", "vgb_5v_max_v", "vds_5v_max_v", "v_lv_max_v", "dnw_fwd_max_v", "pw_fwd_max_v")
+# a circuit without deep n-wells has no diode for its figure
+OPTIONAL_FIGURES = ("dnw_fwd_max_v",)
+GROUND = ("0", "gnd")
 
 
 @dataclasses.dataclass
@@ -208,15 +211,19 @@ class Worst:
     value: float = -math.inf
     device: str = ""
     time: float = math.nan
+    node: str = ""  # the well of a well figure
 
-    def take(self, values, device, time):
+    def take(self, values, device, time, node=""):
         index = int(np.argmax(values))
         if values[index] > self.value:
-            self.value, self.device, self.time = float(values[index]), device, float(time[index])
+            self.value, self.device, self.time, self.node = float(values[index]), device, float(time[index]), node
 
 
 def stress(devices, waves):
-    """Peak stresses over the whole run. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS) at each instant."""
+    """Peak stresses over the whole run. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS) at each instant.
+
+    pw_fwd_max_v is the forward voltage of a 5 V NMOS's bulk over its lower diffusion, taken for every
+    such NMOS whose bulk is not ground and so is an isolated p-well. A junction that never conducts reads 0 V."""
     worst = {name: Worst() for name in STRESS_FIGURES}
     for device in devices:
         volts = [waves.voltage(node) for node in device.nodes]
@@ -227,6 +234,8 @@ def stress(devices, waves):
             worst["vgs_5v_max_v"].take(np.abs(gate - source_now), device.name, waves.time)
             worst["vgb_5v_max_v"].take(np.abs(gate - bulk), device.name, waves.time)
             worst["vds_5v_max_v"].take(upper - lower, device.name, waves.time)
+            if device.kind == "hv_nmos" and device.nodes[3].lower() not in GROUND:
+                worst["pw_fwd_max_v"].take(np.maximum(bulk - lower, 0.0), device.name, waves.time, device.nodes[3])
         elif device.kind == "lv_mos":
             stack = np.vstack(volts)
             worst["v_lv_max_v"].take(stack.max(axis=0) - stack.min(axis=0), device.name, waves.time)
@@ -235,6 +244,14 @@ def stress(devices, waves):
             anode, cathode = volts
             worst["dnw_fwd_max_v"].take(np.maximum(anode - cathode, 0.0), device.name, waves.time)
     return worst
+
+
+def found(worst):
+    """The figures of stress() that found a device. A required figure without one fails, because its check could not run."""
+    missing = [name for name, figure in worst.items() if not figure.device and name not in OPTIONAL_FIGURES]
+    if missing:
+        raise MeasureError(f"no device for {', '.join(missing)}")
+    return {name: figure for name, figure in worst.items() if figure.device}
 
 
 def window_means(time, values, start, end, width, step):
