@@ -1,7 +1,10 @@
 fujel_clkgen phases, gating and rest state
 
-xdut vdd 0 clk clk_en above p1o p2o b1o b2o fujel_clkgen
+* supply held from the start, because during a ramp from 0 V the generator's outputs bump to
+* 0.3 to 0.4 V, which the boost check takes for a window
+xdut vddclk 0 clk clk_en above p1 p2 b1 b2 fujel_clkgen
 vvdd vdd 0 {vdd}
+vsclk vdd vddclk 0
 
 * 25 MHz, rising edges at 20n + k*40n; five pulses are cancelled from 940n (CLK held low)
 * and five gaps filled from 1440n (CLK held high), edge on edge so the sum stays flat
@@ -16,19 +19,17 @@ ren ens clk_en 1k
 vabove aboves 0 pwl(0 0 267n 0 267.2n {vdd} 473n {vdd} 473.2n 0)
 rabove aboves above 1k
 
-* pump load stand-in: two 3 pF pump capacitors, Cblnc and strays on each main phase,
-* two boost capacitors and their gates on each boost phase
-vsp1 p1o p1 0
-vsp2 p2o p2 0
-vsb1 b1o b1 0
-vsb2 b2o b2 0
-xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=56.86 l=56.86
-xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=56.86 l=56.86
-xcb1 b1 0 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
-xcb2 b2 0 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+* pump core as in the top cell, its well junctions on its well ports
+xpump vdd 0 p1 p2 b1 b2 vout n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump
+xpump_wells vdd 0 n1 n2 n3 n4 pw0 pw1 pw2 pw3 pw4 pa0 pa1 pa2 pa3 pa4 fujel_pump_wells
+
+* VOUT held at the 5.0 V regulation point, where the clock runs in every skip burst of the
+* macro, and ramped from 0 V so that the pump starts from its idle operating point
+vhold vouts 0 pwl(0 0 20n 5.0)
+rhold vouts vout 1
 
 .control
-save v(vdd) v(p1) v(p2) v(b1) v(b2) v(above) i(vvdd) i(vsp1) i(vsp2) i(vsb1) i(vsb2)
+save v(vdd) v(p1) v(p2) v(b1) v(b2) v(above) i(vsclk)
 tran 20p 2300n
 let vh = v(vdd)[0] / 2
 let v90 = v(vdd)[0] * 0.9
@@ -54,6 +55,11 @@ let n1 = mean(e1 gt 0) * (npt - 1)
 let n2 = mean(e2 gt 0) * (npt - 1)
 let nb1 = mean(eb1 gt 0) * (npt - 1)
 let nb2 = mean(eb2 gt 0) * (npt - 1)
+
+* p1 rises through half, counted apart from those through 90%, which the pump's kicks repeat
+let mid1 = v(p1) gt vh
+let em1 = mid1[1,npt-1] - mid1[0,npt-2]
+let nm1 = mean(em1 gt 0) * (npt - 1)
 
 * last edges, so that every search below is bounded by an edge that exists
 let lf1 = 0
@@ -192,7 +198,7 @@ end
 * p1 pulses that start between the trip and the release of above
 let nafter = 0
 let k = 1
-while k <= n1
+while k <= nm1
   meas tran tr when v(p1)=$&vh rise=$&k
   if tr > ta
     if tr < tafall
@@ -226,14 +232,13 @@ foreach node p1 p2 b1 b2
   end
 end
 
-* supply current, with the charge into the load taken out
-let iload = (i(vsp1) + abs(i(vsp1)) + i(vsp2) + abs(i(vsp2)) + i(vsb1) + abs(i(vsb1)) + i(vsb2) + abs(i(vsb2))) / 2
-let irun = 1
-let iout = -1
-let istop = 1
-meas tran irun avg i(vvdd) from=580n to=900n
-meas tran iout avg iload from=580n to=900n
-meas tran istop avg i(vvdd) from=1900n to=2300n
+* clock generator's own supply current, running and stopped. The running figure keeps the
+* charge into the pump, because the pump hands charge back through the drivers and the load's
+* share can no longer be told apart.
+let irun = -1
+let istop = -1
+meas tran irun avg i(vsclk) from=580n to=900n
+meas tran istop avg i(vsclk) from=1900n to=2300n
 
 if nswap > 20
   let fig = ov * 1e9
@@ -251,14 +256,12 @@ if ta > 0
     echo "pulses_after_trip = $&nafter"
   end
 end
-if irun < 0
-  if iout > 0
-    let fig = (-irun - iout) * 1e6
-    echo "idd_run_ua = $&fig"
-  end
+if irun > 0
+  let fig = irun * 1e6
+  echo "idd_drive_ua = $&fig"
 end
-if istop < 0
-  let fig = -istop * 1e6
+if istop > 0
+  let fig = istop * 1e6
   echo "idd_stop_ua = $&fig"
 end
 .endc
