@@ -1,4 +1,4 @@
-"""Stress, ripple and windowed means from an ngspice transient and its expanded listing."""
+"""Stress, ripple, windowed means and full-swing edges from an ngspice transient and its expanded listing."""
 
 import dataclasses
 import math
@@ -275,16 +275,120 @@ def peak_to_peak(time, values, low, high):
     return float(wave.max() - wave.min())
 
 
+def _crossing_indices(values, level, rising):
+    """Samples after which values cross level in the given direction, reaching or passing it at the next."""
+    wave = values - level if rising else level - values
+    return np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
+
+
+def _crossing_times(time, values, indices, level):
+    t0, t1, v0, v1 = time[indices], time[indices + 1], values[indices], values[indices + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
 def first_crossing(time, values, level, after=None, rising=True):
     """Time at which values first cross level in the given direction, after a given time; None if never."""
     start = 0 if after is None else int(np.searchsorted(time, after))
-    wave = values[start:] - level
-    if not rising:
-        wave = -wave
-    above = wave >= 0
-    crossings = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(crossings) == 0:
+    indices = _crossing_indices(values[start:], level, rising)
+    if len(indices) == 0:
         return None
-    index = crossings[0]
-    t0, t1, v0, v1 = time[start + index], time[start + index + 1], wave[index], wave[index + 1]
-    return float(t0 + (t1 - t0) * (-v0) / (v1 - v0))
+    return float(_crossing_times(time[start:], values[start:], indices[:1], level)[0])
+
+
+def peak_between(time, values, low, high):
+    _, wave = _window(time, values, low, high)
+    return float(wave.max())
+
+
+# full-swing edges
+
+LOW, HIGH, NEITHER = 0, 1, -1
+
+
+def _last_before(times, when):
+    padded = np.concatenate([[-np.inf], times])
+    return padded[np.searchsorted(times, when, side="right")]
+
+
+@dataclasses.dataclass
+class Edges:
+    """Full-swing edges of one signal, each at its crossings of the low, middle and high levels.
+
+    A rise ends where the signal passes the high level after it was last below the low level, and
+    starts at its last upward crossing of the low level before that; a fall likewise. Excursions
+    that cross one level only are no edges."""
+    rise_low: np.ndarray
+    rise_middle: np.ndarray
+    rise_high: np.ndarray
+    fall_high: np.ndarray
+    fall_middle: np.ndarray
+    fall_low: np.ndarray
+    initial: int
+
+    def state(self, when):
+        """HIGH or LOW by the last edge completed at or before each time; before any, the level the signal starts at."""
+        last_rise = _last_before(self.rise_high, when)
+        last_fall = _last_before(self.fall_low, when)
+        return np.where(np.isneginf(last_rise) & np.isneginf(last_fall), self.initial, np.where(last_rise > last_fall, HIGH, LOW))
+
+
+def full_edges(time, values, low, high):
+    middle = 0.5 * (low + high)
+    zone = np.where(values < low, LOW, np.where(values > high, HIGH, NEITHER))
+    outside = np.nonzero(zone != NEITHER)[0]
+    initial = int(zone[outside[0]]) if len(outside) else NEITHER
+
+    # last sample outside the band before each edge and the first one after it
+    change = np.nonzero(zone[outside[1:]] != zone[outside[:-1]])[0]
+    before, after = outside[change], outside[change + 1]
+    rising = zone[after] == HIGH
+    up, down = before[rising], before[~rising]
+    up_end, down_end = after[rising], after[~rising]
+
+    # every edge crosses the middle between its ends, and the first crossing is taken
+    up_middle = _crossing_indices(values, middle, True)
+    down_middle = _crossing_indices(values, middle, False)
+    return Edges(
+        rise_low=_crossing_times(time, values, up, low),
+        rise_middle=_crossing_times(time, values, up_middle[np.searchsorted(up_middle, up)], middle),
+        rise_high=_crossing_times(time, values, up_end - 1, high),
+        fall_high=_crossing_times(time, values, down, high),
+        fall_middle=_crossing_times(time, values, down_middle[np.searchsorted(down_middle, down)], middle),
+        fall_low=_crossing_times(time, values, down_end - 1, low),
+        initial=initial,
+    )
+
+
+def swap_overlaps(rising, falling, window):
+    """At each full rise of one main phase with a full fall of the other within the window, both at
+    the high level: the rise's time and the fall less the rise."""
+    times = rising.rise_high
+    found = np.searchsorted(falling.fall_high, times - window)
+    valid = found < len(falling.fall_high)
+    times, found = times[valid], found[valid]
+    overlap = falling.fall_high[found] - times
+    inside = overlap <= window
+    return times[inside], overlap[inside]
+
+
+def boost_margins(boost, own, other, window):
+    """Each full boost pulse's rise (low level), its margin, and whether a main phase was in the wrong state at the rise.
+
+    Boost edges are taken at the low level. The margin is the least of the rise less the other main
+    phase's last full fall (low level), the other's next full rise (low level) less the boost's fall,
+    each counted only within the window, and the own main phase's next full fall through the middle
+    less the boost's fall. The rises and falls after the boost's rise are taken, so that one which
+    starts before the boost has fallen reads negative."""
+    paired = np.searchsorted(boost.fall_low, boost.rise_high)
+    whole = paired < len(boost.fall_low)
+    rise, fall = boost.rise_low[whole], boost.fall_low[paired[whole]]
+
+    before = rise - _last_before(other.fall_low, rise)
+    next_rise = np.searchsorted(other.rise_high, rise, side="right")
+    after = np.concatenate([other.rise_low, [np.inf]])[next_rise] - fall
+    next_fall = np.searchsorted(own.fall_middle, rise, side="right")
+    inside = np.concatenate([own.fall_middle, [np.inf]])[next_fall] - fall
+
+    terms = np.vstack([np.where(before < window, before, np.inf), np.where(after < window, after, np.inf), inside])
+    wrong = (own.state(rise) != HIGH) | (other.state(rise) != LOW)
+    return rise, terms.min(axis=0), wrong
