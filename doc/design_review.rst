@@ -250,3 +250,93 @@ before the repairs. Figures below are from the schematic, and each names its ben
        phase of the first window rises, so the first window has no overlap before it.
      - ``phase_rest_low`` (clkphase, every corner) and the planted fault
        ``tests/faults/clkgen_rest_high.patch``; ``dnw_forward`` (cycle)
+
+Review of the landed circuit and of the plan beyond the specification
+-----------------------------------------------------------------------
+
+The landed circuit was read node by node in the cycle runs of a clean-clone CI run with the pump
+core extracted, and the new plan for drawn blocks and the negative-output variant was read by hand.
+Findings that belong to parts not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At the first overlap after a wake-up p1 rises while p2 holds high. Cmid1 and Cmid3 carry
+       n1's and n3's step through the p-wells into n2 and n4, and Cp2 and Cp4 lift p2 to
+       2.19 V at ff, on the 1.8 V devices of the p2 driver.
+     - high
+     - The last stage of the main phase drivers and the first inverter of their sense chains are
+       g5v0d10v5 devices, so no 1.8 V device sits on a node that a pump capacitor pushes past a
+       rail (note on the main phase drivers).
+     - ``stress_lv`` (cycle, 0 and 20 uA, every corner)
+   * - L2
+     - Every switched p-well stands 0.7 to 0.9 V forward of a diffusion inside it at each swap,
+       because Cmid holds the well at the input node when the output node falls.
+     - high
+     - Not met. The well switch's gate drive is the forward voltage it is to relieve, so the
+       junction conducts first. Sizes and three structures were tried (note on the pump well
+       switches), and none meets the rule with the open-loop current and the deep n-well row.
+     - ``pw_forward`` (cycle, 0 and 20 uA, every corner), listed in ``signoff/pending`` with its
+       figure
+   * - L3
+     - The stop timer output tl_b dips 0.12 V below ground when its reset NMOS discharges tl in
+       0.5 ns, 2.102 V across xm44 at ff. The same short benches showed clr_m, nx, n2_b and
+       stop2_m kicked 0.10 to 0.17 V past a rail.
+     - medium
+     - The timer resets are 0.42 by 0.5 um, so the L = 1 inverter follows its input. The stack
+       nodes carry MIM capacitors, and the comparator's output stack is reordered (note on the
+       timer and stack nodes).
+     - ``stress_lv`` (cycle, every corner); ``phase_rest_low`` (clkphase) for the timers
+   * - L4
+     - clkphase loaded the clock generator with grounded capacitors, which show neither the kick
+       of the boosts through the pump nor the coupling of p1 into p2.
+     - medium
+     - clkphase drives the extracted pump core with its well junctions and VOUT held at 5.0 V.
+       Its figures are measured on full-swing edges, because the pump's kicks cross one level
+       only (note on the clock-phase bench).
+     - ``phase_overlap``, ``phase_boost_inside``, ``phase_rest_low``, ``phase_one_transfer``
+       (clkphase, every corner and the five crossings), the planted fault
+       ``tests/faults/clkgen_rest_high.patch``, and the clkphase tests of ``tests/test_measure.py``
+   * - L5
+     - The macro gives 34.0 uA open-loop at slow transistors with low passives.
+     - high
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``crossing_pump_start``) and left to the work on the
+       crossings
+   * - N1
+     - A divider of several megaohm for the negative variant reports VNEG two or three pump
+       periods late.
+     - high
+     - Not built yet: MIM capacitors across both legs in the inverse ratio.
+     - ``fujel_neg`` in ``signoff/pending``
+   * - N2
+     - A 4.2 MOhm divider draws 1.14 to 1.18 uA from VREF at ff.
+     - high
+     - Not built yet: 5.3 MOhm or more in all.
+     - ``fujel_neg`` in ``signoff/pending``
+   * - N3
+     - A stronger well switch cannot close stress_lv, because Cmid's charge ends on the lower node
+       whichever way it goes.
+     - high
+     - stress_lv is closed at the phase drivers (L1), and the p-well rule stands as its own row
+       (L2).
+     - ``stress_lv`` and ``pw_forward`` (cycle)
+   * - N4
+     - The weak end switch of the negative pump is the one at VSS, whose auxiliary gate does not
+       swing.
+     - medium
+     - Not built yet: a small pumped gate node as fujel's n5.
+     - ``fujel_neg`` in ``signoff/pending``
+   * - N5
+     - The second macro and the drawn blocks would take CI near 38 minutes.
+     - medium
+     - Not built yet: short variant benches, shared runs and mismatch on the regulation part
+       alone.
+     - The CI time recorded in the README at each landing

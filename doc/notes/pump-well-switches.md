@@ -92,6 +92,39 @@ stage 0.
   the short cycle run at 1.72 us at node xdut.xclkgen.p1_d1. Neither was pursued, because the
   capacitor fails on current and on the deep n-well row anyway.
 
+### Slower falling edges of the main phases
+
+With the main phase drivers in 5 V devices (see the note on them), the final NMOS of p1 and p2 was
+cut from 120 to 30 um, so that the phases fall over several nanoseconds at tt. The worst p-well
+stayed at 0.846 V (pw2, against 0.854 V with the 120 um NMOS), on the same 3 us deck at tt with
+the clock generator's netlist edited. The edge rate does not help, because the well switch that
+must take the well down, Mbulkb_k, has the input node on its gate, so its gate drive is the
+difference between the two nodes, which is the forward voltage of the junction it is to relieve.
+The junction conducts at about 0.6 V, before a 5 V NMOS with a threshold of 0.7 to 0.9 V and some
+body effect takes the charge, whatever the edge rate.
+
+### Each well anchored to the node whose edge turns its switch on
+
+The main well keeps part of Cmid on the input node and gets a second capacitor to the output node
+(Cx), and the auxiliary well gets a capacitor to its gate node g_k (Cg) with a smaller Cwell. When
+the output node falls, Cx takes the well down with it, and when the output node rises, the same
+edge turns Mbulka on, which holds the well at the input node. The auxiliary well likewise follows
+g_k, whose rise turns Mauxa on. Stage 0 was left as it is, because its deep n-well is VDD. Same 3 us
+deck at tt with the clock generator of this issue, schematic, sizes in um:
+
+| variant | Cmid | Cx | Mbulka | Mbulkb | Cwell | Cg | Mauxa | Mauxb | pw1 to pw4 | pa1 to pa3 | pa4 | pw0 | deep n-well | iopen at ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| as committed | 16 | | 1 | 1 | 8 | | 1 | 1 | 0.81 to 0.85 | 0.79 | 0.80 | 0.79 | 0.021 | 48.54 |
+| S4 | 8 | 8 | 10 | 10 | 2 | 8 | 4 | 10 | 0.42 to 0.64 | 0.35 to 0.38 | 0.61 | 0.79 | 0.353 (pa3, first edge) | 23.53 |
+| S5 | 4 | 8 | 10 | 20 | 2 | 8 | 4 | 10 | 0.21 to 0.43 | 0.35 to 0.39 | 0.63 | 0.79 | 0.431 (pw2, first edge) | no figure |
+| S6 | 8 | 6 | 4 | 10 | 4 | 6 | 2 | 4 | 0.48 to 0.71 | 0.55 to 0.66 | 0.78 | 0.79 | 0.246 | |
+
+The anchors hold the inner wells in regulation, but S4 gives half the open-loop current at ss, because
+Cx joins two pump nodes that swing against each other, and at the first edge after a wake-up Cx
+lifts the well above its own deep n-well (0.35 to 0.43 V against the 0.3 V of dnw_forward). S5
+stopped at 2.24 us with "Timestep too small" at xdut.xclkgen.p1_d1, and its iopen run gave no
+figure. pw0 and pa4 are untouched by it.
+
 ## Result
 
 No set of sizes meets the rule. The smallest p-well figure at tt, about 0.53 V, needs Mbulkb at
@@ -101,7 +134,10 @@ misses the 45 uA target, and a similar set (the last row) still reads 0.63 V at 
 wells stay at 0.7 V or more with any size tried, because their excursion comes from the start of
 the clock without an overlap, where g_k does not follow the input node. The schematic and the layout are therefore unchanged.
 
-Meeting the rule needs a change outside the well's own sizes, none of which was simulated here:
-a first window after each start that raises p1 and p2 together, so that the output node is high
-when the input node rises, a slower fall of the main phases at the end of each overlap, or a well
-switch whose gate drive does not wait for the output node to fall.
+Three structures were tried beyond the sizes: a capacitor from the well to the output side, slower
+falling edges of the main phases, and wells anchored to the node whose edge turns their switch on.
+None meets the rule together with the open-loop current and the deep n-well row. The row
+pw_forward stays in signoff/pending with its figure from the whole run named in the README. The
+one remaining way that was not simulated is a first window after each start that raises p1 and p2
+together, which would take the auxiliary wells' excursion at the start of the clock but not the
+main wells' excursion at each swap.
