@@ -308,8 +308,7 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
      - The macro gives 34.0 uA open-loop at slow transistors with low passives.
      - high
      - Not built yet.
-     - Listed in ``signoff/pending`` (``crossing_pump_start``) and left to the work on the
-       crossings
+     - ``crossing_open_loop`` in ``signoff/pending``
    * - N1
      - A divider of several megaohm for the negative variant reports VNEG two or three pump
        periods late.
