@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, boost_margins, deck_params, deck_stop_time, first_crossing, full_edges, peak_between, read_raw, swap_overlaps  # noqa: E402
+from fujel_measure import MeasureError, boost_margins, first_crossing, full_edges, peak_between, read_raw, run_deck, swap_overlaps  # noqa: E402
 
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
@@ -86,13 +86,10 @@ def main():
     folder = Path(arguments.dir)
 
     try:
-        deck = (folder / arguments.deck).read_text()
-        params = deck_params(deck)
-        if "vdd" not in params:
-            raise MeasureError("the deck sets no .param vdd")
+        stop, params = run_deck(folder / arguments.deck, ("vdd",))
         vdd = params["vdd"]
         windows = rest_windows(params)
-        waves = read_raw(folder / arguments.raw, deck_stop_time(deck))
+        waves = read_raw(folder / arguments.raw, stop)
         edges = {node: full_edges(waves.time, waves.voltage(node), LOW_SHARE * vdd, HIGH_SHARE * vdd) for node in PHASES}
     except (MeasureError, OSError) as error:
         print(f"error: {error}")

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, deck_params, deck_stop_time, first_crossing, found, furthest_mean, peak_to_peak, read_listing, read_raw, stress, window_means  # noqa: E402
+from fujel_measure import MeasureError, first_crossing, found, furthest_mean, peak_to_peak, read_listing, read_raw, run_deck, stress, window_means  # noqa: E402
 
 TARGET_V = 5.0
 WAKE_V = 4.80
@@ -25,12 +25,7 @@ def main():
     folder = Path(arguments.dir)
 
     try:
-        deck = (folder / arguments.deck).read_text()
-        stop = deck_stop_time(deck)
-        params = deck_params(deck)
-        for name in ("vdd", "t_reg", "t_off"):
-            if name not in params:
-                raise MeasureError(f"the deck sets no .param {name}")
+        stop, params = run_deck(folder / arguments.deck, ("vdd", "t_reg", "t_off"))
         waves = read_raw(folder / arguments.raw, stop)
         devices = read_listing((folder / arguments.listing).read_text())
         worst = found(stress(devices, waves))

@@ -83,6 +83,16 @@ def deck_params(deck_text):
     return found
 
 
+def run_deck(path, required):
+    """A run's deck, its stop time and its numeric .params, which must set every required name."""
+    deck = Path(path).read_text()
+    params = deck_params(deck)
+    for name in required:
+        if name not in params:
+            raise MeasureError(f"the deck sets no .param {name}")
+    return deck_stop_time(deck), params
+
+
 # raw files
 
 @dataclasses.dataclass
