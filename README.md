@@ -27,41 +27,42 @@ leakage and wakes in a few microseconds.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/fujel.toml` of d1507fe, with the pump
-core simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, and the sequencer in Verilator. The pump core's own row (pump_open_loop) comes from
-`signoff run signoff/fujel_pump.toml` in the clean-clone `.ci/run` of 239c797, as nothing that it
-simulates has changed since. The model rows compare the real-number model with the transistors, and
-the seq rows judge the sequencer's RTL, its Yosys netlist and its routed layout. Rows marked open
-are listed in `signoff/pending` with their reasons.
+The figures below come from the whole `signoff run signoff/fujel.toml` and `signoff run
+signoff/fujel_pump.toml` of a576818, with the pump core simulated from its extracted layout
+(Magic, capacitance only), the other blocks from their schematics, and the sequencer in Verilator.
+The model rows compare the real-number model with the transistors, and the seq rows judge the
+sequencer's RTL, its Yosys netlist and its routed layout. The run ended SIGNOFF PASS for
+fujel_pump and SIGNOFF OPEN for fujel, whose only open row is pw_forward, listed in
+`signoff/pending` with its reason.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.021 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.035 / 4.981 V | 5.043 / 4.965 V | 4.990 / 4.983 V | met |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.942 to 5.052 V | | | met |
-| wake at 20 uA | 10 us at most | 2.02 us | 2.43 us | 1.90 us | met |
-| open_loop, 20 samples | 35 uA at least | | 47.53 to 47.67 uA | | met |
-| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.26 V | 3.01 V | 3.34 V | met |
-| stress_vgb_5v | 5.5 V at most | 3.26 V | 3.06 V | 3.47 V | met |
-| stress_vds_5v | 6.0 V at most | 5.20 V | 5.17 V | 5.20 V | met |
-| stress_lv | 2.1 V at most | 1.98 V | 1.83 V | 2.192 V | open (ff: p2 driver at the first overlap after a wake-up) |
+| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.019 V | | | met |
+| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.036 / 4.986 V | 5.042 / 4.958 V | 4.995 / 4.986 V | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.958 to 5.063 V | | | met |
+| wake at 20 uA | 10 us at most | 2.02 us | 2.38 us | 1.90 us | met |
+| open_loop, 20 samples | 35 uA at least | | 47.57 to 47.68 uA | | met |
+| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.27 V | 3.00 V | 3.38 V | met |
+| stress_vgb_5v | 5.5 V at most | 3.29 V | 3.10 V | 3.45 V | met |
+| stress_vds_5v | 6.0 V at most | 5.20 V | 5.17 V | 5.17 V | met |
+| stress_lv | 2.1 V at most | 1.944 V | 1.793 V | 2.094 V | met |
 | pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | met |
-| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.079 mV | 0.22 mV | 0.33 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 142.9 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 142.9 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 331 mV | 299 mV | 299 mV | missed at ff, gates nothing |
-| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.035 V | 0.034 V | 0.035 V | met |
+| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.078 mV | 0.22 mV | 0.31 mV | met |
+| iq_reg at 10 uA | 400 uA at most | 157.8 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 157.8 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 330 mV | 299 mV | 300 mV | missed at ff, gates nothing |
+| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.034 V | 0.033 V | 0.036 V | met |
+| pw_forward, switched p-wells, 0 and 20 uA (own) | 0.5 V at most | 0.835 V | 0.880 V | 0.752 V | open, listed in `signoff/pending` |
 | pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.23 mV | 0.28 mV | met |
 | pd_clock_stopped_current (own) | 2 uA at most | | 0.76 uA | 0.85 uA | met |
-| phase_overlap (own) | 1 ns at least | 2.12 ns | 3.54 ns | 1.15 ns | met |
-| phase_boost_inside (own) | 1 ns at least | 2.11 ns | 3.45 ns | 1.48 ns | met |
-| phase_rest_low (own) | 0.1 V at most | 0.002 mV | 10.4 mV | 0.00003 mV | met |
+| phase_overlap, clock generator on the pump (own) | 1 ns at least | 2.56 ns | 4.32 ns | 1.82 ns | met |
+| phase_boost_inside (own) | 1 ns at least | 1.79 ns | 3.20 ns | 1.28 ns | met |
+| phase_rest_low (own) | 0.1 V at most | 1.4 mV | 11.0 mV | 0.16 mV | met |
 | phase_one_transfer, p1 pulses after `above` rises (own) | 1 at most | 0 | 0 | 0 | met |
-| comp_decision, rising / falling (own) | 20 ns at most | 7.0 / 7.0 ns | 8.0 / 8.5 ns | 5.0 / 4.9 ns | met |
-| comp_startup (own) | 640 ns at most | 15.0 ns | 19.7 ns | 11.6 ns | met |
+| comp_decision, rising / falling (own) | 20 ns at most | 7.1 / 7.0 ns | 8.1 / 8.5 ns | 5.1 / 4.9 ns | met |
+| comp_startup (own) | 640 ns at most | 14.8 ns | 19.3 ns | 11.7 ns | met |
 | pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | met on the extracted core |
-| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 1.66% | 1.95% | 0.04% | met |
+| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 1.55% | 2.13% | 0.09% | met |
 | div_ratio, divider at 5.0 V (own) | 4.10 to 4.19 | 4.1433 | 4.1435 | 4.1431 | met |
 | seq_bench, failures on the RTL and on its netlist | 0 | 0 | | | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -72,12 +73,17 @@ are listed in `signoff/pending` with their reasons.
 | seq_leakage, routed sequencer at ff_100C_1v95 (own) | 0.5 uA at most | 0.443 uA | | | met |
 | seq_antenna (own) | 0 | 0 | | | met |
 
-The three faults of signoff/fujel.toml were caught in the run of d1507fe, and the layout fault in
-the `.ci/run` of 239c797:
+The largest 1.8 V pair at ff (2.094 V) is the CLK pin gate's NMOS at the RST_N pulse, and the main
+phases, which the pump still lifts to about 2.10 V at ff, carry only 5 V devices (short benches of
+the note on the main phase drivers). The p-well figure comes from the switched wells of the pump,
+whose junctions conduct at each swap. The note on the pump well switches gives the trials and the
+three structures that were tried.
+
+The four planted faults were caught in the same runs:
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/clkgen_rest_high.patch` | a phase-2 NOR latch loses its stop input | phase_rest_low (clkphase) |
+| `tests/faults/clkgen_rest_high.patch` | the p2 gate loses its run input | phase_rest_low (clkphase) |
 | `tests/faults/div_trim_point.patch` | a divider trim segment entered at a tenth of its length, which moves the model's divider ratio | div_ratio (divdis) |
 | `tests/faults/pump_dnw_tie.patch` | the deep n-well of stage 2 drawn without its tie | the well-tie check `make wells` |
 | `tests/faults/seq_settle_skipped.patch` | the settle count skipped, so the pump clock starts with the bias | seq_bench (seqbench) |
@@ -111,7 +117,7 @@ in for a check that signoff cannot make and is listed in `signoff/pending`.
 | cell | source | function |
 |---|---|---|
 | fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells, the five blocks |
-| fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2 |
+| fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2; the last stage of the p1 and p2 drivers and the first inverter of their sense chains are g5v0d10v5 devices, because the pump pushes the main phases past VDD |
 | fujel_pump | `xschem/fujel_pump.sch`, `layout/fujel_pump.tcl` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4, and an output switch whose auxiliary gate sits on a small pumped node n5; its well junctions are in `spice/fujel_pump_wells.spice` |
 | fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
 | fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
@@ -129,10 +135,10 @@ gates with holding devices, so none of its nodes is ever left floating.
 
 | bench | circuit and stimulus | figures |
 |---|---|---|
-| cycle | whole macro, settled power-down, EN rises, regulation, a 0.2 us EN low pulse, a one-period RST_N pulse, regulation, EN falls, power-down held | t_wake_us, vout_mean_v, ripple_mv, idd_reg_ua, vout_pd_mv, idd_pd_ua, stress maxima, dnw_fwd_max_v |
+| cycle | whole macro, settled power-down, EN rises, regulation, a 0.2 us EN low pulse, a one-period RST_N pulse, regulation, EN falls, power-down held | t_wake_us, vout_mean_v, ripple_mv, idd_reg_ua, vout_pd_mv, idd_pd_ua, stress maxima, dnw_fwd_max_v, pw_fwd_max_v |
 | pdstop | whole macro, CLK stops as EN falls | vout_pd_mv, idd_pd_ua |
 | iopen | clock generator, pump, divider on and discharge switch off, VOUT held at 5.0 V | iout_ua |
-| clkphase | clock generator on the pump's load, gated and stopped clocks | overlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip |
+| clkphase | clock generator driving the extracted pump core with its well junctions, VOUT held at 5.0 V, gated and stopped clocks | overlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip, idd_drive_ua, idd_stop_ua |
 | comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
 | divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
 | pump | pump with bench-made phases | iout_ua and start-up |
@@ -140,12 +146,20 @@ gates with holding devices, so none of its nodes is ever left floating.
 | seqreset | sequencer RTL held in reset from X with CLK running and stopped, EN low and high, in Icarus | unknown_outputs, reset_value_errors, gate_edges_in_reset |
 | seqflow | the kit's stock OpenROAD flow on sky130hd at 40 ns, then OpenSTA on the routed netlist at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | route_violations, antenna_nets, setup and hold slacks, leakage_ff_ua, cells, area_um2 |
 
-Stress, the regulation mean and the ripple are measured by `tools/cycle_post.py` from the raw file
-and ngspice's expanded listing. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS)
-at each instant, a MOS or diode of no known class is an error, and a raw file that ends before the
-deck's stop time fails. `vout_mean_v` is the mean furthest from 5.0 V over 1 us windows sliding in
-50 ns steps across the 4 us that end where EN falls. Power-down current adds a fixed 0.5 uA for the
-sequencer, because Verilator draws no current.
+Stress, the p-well forward voltage, the regulation mean and the ripple are measured by
+`tools/cycle_post.py` from the raw file and ngspice's expanded listing. The source of a MOS is its
+lower diffusion (NMOS) or higher (PMOS) at each instant, a MOS or diode of no known class is an
+error, and a raw file that ends before the deck's stop time fails. `vout_mean_v` is the mean
+furthest from 5.0 V over 1 us windows sliding in 50 ns steps across the 4 us that end where EN
+falls. `pw_fwd_max_v` is the largest forward voltage of any isolated p-well over the lower diffusion
+of each g5v0d10v5 NMOS in it. Power-down current adds a fixed 0.5 uA for the sequencer, because
+Verilator draws no current.
+
+The clock-phase figures are measured by `tools/clkphase_post.py` on full-swing edges: a rising edge
+crosses 90% of VDD after the phase was last below 10%, and a falling edge the reverse. The pump
+kicks a high main phase down to 86 to 89% when a boost rises, and a low one up to about 11%, and
+these excursions are not edges. `idd_drive_ua` is the clock generator's supply current while it
+drives the pump.
 
 ## Running
 
@@ -170,15 +184,13 @@ yet, each with its reason.
 One cycle run took 4 min 3 s at ss with 20 uA by itself (`signoff sim signoff/fujel.toml cycle
 --corner ss --at iload=20e-6 --samples 0 -j 1`, pump core extracted, tree of d1507fe), within the 5
 minutes aimed at. The deck's largest step is 0.3 ns, and below it the truncation error sets the
-step. Its figures agree with runs at 0.1 and 0.05 ns to 1% of each row's limit window (see the note on
-the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of d1507fe, with
-eight side by side, each of the 17 cycle runs took 3.5 to 4.9 minutes, the rows took 14.3 minutes
-and the three planted faults 2.2 minutes.
+step. Its figures agree with runs at 0.1 and 0.05 ns to 1% of each row's limit window (see the note
+on the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of a576818,
+with eight side by side, each of the 17 cycle runs took 3.9 to 5.6 minutes and each clkphase run,
+now on the pump, about 2.1 minutes. The rows took 16.2 minutes and the three planted faults 4.0
+minutes.
 
-The whole `.ci/run` of 991abd1, the tree before the 0.3 ns step, took 24.2 minutes on a clean clone
-with an empty HOME on 8 cores (the set-up, the layout, the measurement tests and both
-configurations). It ended SIGNOFF PASS for fujel_pump and SIGNOFF OPEN for fujel, with stress_lv
-the only open row, and caught all four planted faults.
+CI_TIME_PARAGRAPH
 
 ## Listed misses
 

@@ -59,30 +59,31 @@ to VOUT while the comparator's inputs still see it, and CLK is then gated at the
 
 ## Results
 
-The figures come from the whole `signoff run signoff/fujel.toml` of d1507fe, and the pump core's
-own row from the clean-clone `.ci/run` of 239c797, with the pump core simulated from its extracted
-layout (Magic, capacitance only) and the other blocks from their schematics. The corners are tt
-(1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The
-load is a sink of up to 20 uA on 20 pF.
+The figures come from the whole `signoff run signoff/fujel.toml` and `signoff run
+signoff/fujel_pump.toml` of a576818, with the pump core simulated from its extracted layout
+(Magic, capacitance only) and the other blocks from their schematics. The corners are tt (1.80 V,
+27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The load is a
+sink of up to 20 uA on 20 pF.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| mean VOUT at 10 uA | 4.80 to 5.20 V | 5.021 V | | | transistors, extracted core |
-| mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.035 / 4.981 V | 5.043 / 4.965 V | 4.990 / 4.983 V | transistors, extracted core |
-| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.942 to 5.052 V | | | transistors, extracted core |
-| wake-up to 4.80 V at 20 uA | 10 us at most | 2.02 us | 2.43 us | 1.90 us | transistors, extracted core |
-| open-loop current at 5.0 V, 20 mismatch samples | 35 uA at least | | 47.53 to 47.67 uA | | transistors, extracted core |
+| mean VOUT at 10 uA | 4.80 to 5.20 V | 5.019 V | | | transistors, extracted core |
+| mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.036 / 4.986 V | 5.042 / 4.958 V | 4.995 / 4.986 V | transistors, extracted core |
+| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.958 to 5.063 V | | | transistors, extracted core |
+| wake-up to 4.80 V at 20 uA | 10 us at most | 2.02 us | 2.38 us | 1.90 us | transistors, extracted core |
+| open-loop current at 5.0 V, 20 mismatch samples | 35 uA at least | | 47.57 to 47.68 uA | | transistors, extracted core |
 | open-loop current of the pump core alone at 5.0 V | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | extracted core |
-| g5v0d10v5 gate-source / gate-bulk | 5.5 V at most | 3.26 / 3.26 V | 3.01 / 3.06 V | 3.34 / 3.47 V | transistors, extracted core |
-| g5v0d10v5 drain-source | 6.0 V at most | 5.20 V | 5.17 V | 5.20 V | transistors, extracted core |
-| any pair of a 1.8 V device | 2.1 V at most | 1.98 V | 1.83 V | **2.19 V** | transistors, extracted core |
+| g5v0d10v5 gate-source / gate-bulk | 5.5 V at most | 3.27 / 3.29 V | 3.00 / 3.10 V | 3.38 / 3.45 V | transistors, extracted core |
+| g5v0d10v5 drain-source | 6.0 V at most | 5.20 V | 5.17 V | 5.17 V | transistors, extracted core |
+| any pair of a 1.8 V device | 2.1 V at most | 1.94 V | 1.79 V | 2.09 V | transistors, extracted core |
+| deep n-well junction forward voltage | 0.3 V at most | 0.034 V | 0.033 V | 0.036 V | transistors, extracted core |
+| switched p-well over the lower diffusion in it | 0.5 V at most | **0.835 V** | **0.880 V** | **0.752 V** | transistors, extracted core |
 | power-down supply current, with 0.5 uA for the sequencer | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | transistors, extracted core |
-| VOUT 2 us after EN falls | 100 mV at most | 0.08 mV | 0.22 mV | 0.33 mV | transistors, extracted core |
-| supply current in regulation at 10 uA | 400 uA at most | 142.9 uA | | | transistors, extracted core |
-| ripple at 20 uA (stretch) | 250 mV at most | 331 mV | 299 mV | **299 mV** | transistors, extracted core |
-| supply current at 10 uA (stretch) | 250 uA at most | 142.9 uA | | | transistors, extracted core |
-| well junction forward voltage | 0.3 V at most | 0.035 V | 0.034 V | 0.035 V | transistors, extracted core |
-| model's wake-up against the transistors' | 15% at most | 1.66% | 1.95% | 0.04% | model and transistors |
+| VOUT 2 us after EN falls | 100 mV at most | 0.08 mV | 0.22 mV | 0.31 mV | transistors, extracted core |
+| supply current in regulation at 10 uA | 400 uA at most | 157.8 uA | | | transistors, extracted core |
+| ripple at 20 uA (stretch) | 250 mV at most | 330 mV | 299 mV | **300 mV** | transistors, extracted core |
+| supply current at 10 uA (stretch) | 250 uA at most | 157.8 uA | | | transistors, extracted core |
+| model's wake-up against the transistors' | 15% at most | 1.55% | 2.13% | 0.09% | model and transistors |
 | sequencer setup / hold slack, 5% derate | 0 ns at least | | 9.724 / 0.094 ns (ss_100C_1v60) | 9.868 / 0.057 ns (ff_n40C_1v95) | routed sequencer |
 | sequencer leakage at ff_100C_1v95 | 0.5 uA at most | | | 0.443 uA | routed sequencer, Liberty |
 
@@ -97,7 +98,8 @@ comparator's own rows.
 
 VOUT from EN rising at tt with 20 uA, on transistors (cycle bench) and on the real-number model
 with the parameters that the model bench measured at tt. The pump clock starts 16 cycles after
-the bias, about 0.8 us after EN, and VOUT reaches 4.80 V 2.02 us after EN.
+the bias, about 0.8 us after EN, and VOUT reaches 4.80 V 2.02 us after EN (the whole run of
+a576818).
 
 ![open-loop line](img/openloop_tt.png)
 
@@ -122,17 +124,17 @@ The pump follows Equation (1) of "Evaluation of Charge Transfer Blocks in CP Cir
 Topologies", Vout = (N+1)VDD - N·Iout/(f·Cp) less the ohmic and stray losses, as a ladder of
 four stages that also charges its inner nodes from 0 V. The model bench measures its parameters
 at each corner from block runs, and `doc/model.md` gives the ports, equations and parameters. The
-table below comes from the model bench in the whole run of d1507fe, on transistors with the pump
+table below comes from the model bench in the whole run of a576818, on transistors with the pump
 core extracted.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| open-circuit voltage of the pump line | 7.672 V | 7.740 V | 8.399 V |
-| output resistance of the pump line | 41.6 kOhm | 53.1 kOhm | 46.9 kOhm |
-| effective pump capacitance, N/(f·Rout) | 3.85 pF | 3.01 pF | 3.41 pF |
-| loss a stage | 0.332 V | 0.090 V | 0.375 V |
+| open-circuit voltage of the pump line | 7.655 V | 7.550 V | 8.421 V |
+| output resistance of the pump line | 41.5 kOhm | 49.4 kOhm | 47.1 kOhm |
+| effective pump capacitance, N/(f·Rout) | 3.86 pF | 3.24 pF | 3.40 pF |
+| loss a stage | 0.336 V | 0.138 V | 0.370 V |
 | precharge level | 0.914 V | 0.629 V | 1.206 V |
-| wake-up to 4.80 V, model / transistors | 1.986 / 2.020 us | 2.379 / 2.426 us | 1.899 / 1.898 us |
+| wake-up to 4.80 V, model / transistors | 1.988 / 2.019 us | 2.334 / 2.385 us | 1.899 / 1.897 us |
 
 ## Layout
 
@@ -149,7 +151,9 @@ comparator and discharge switch are not drawn yet, and the sequencer is routed o
 
 Each block's shortest bench was run once at the crossings of the ranges, outside CI, with
 `make crossings` (configuration signoff/crossings.toml) on the tree of 9d6908a, the pump core
-extracted and the other blocks on their schematics. The whole macro's cycle bench was run by hand
+extracted and the other blocks on their schematics. The clkphase rows come from `signoff sim
+signoff/crossings.toml clkphase` on the tree of 814de4a, which has the clock generator and the
+bench of a576818 (the generator driving the extracted pump core). The whole macro's cycle bench was run by hand
 at two of them with 20 uA (`signoff sim signoff/crossings.toml cycle --corner C`).
 
 | corner | transistors | supply | temperature | resistors and capacitors |
@@ -162,9 +166,9 @@ at two of them with 20 uA (`signoff sim signoff/crossings.toml cycle --corner C`
 
 | bench and figure | limit | ss_hot | ff_cold_low | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|
-| clkphase, overlap | 1 ns at least | 3.61 ns | 1.44 ns | 1.76 ns | 3.00 ns | 1.31 ns |
-| clkphase, boost inside its window | 1 ns at least | 3.36 ns | 2.15 ns | 2.10 ns | 2.83 ns | 1.79 ns |
-| clkphase, phases at rest | 0.1 V at most | 42 mV | 0.00004 mV | 0.002 mV | 0.09 mV | 0.001 mV |
+| clkphase, overlap | 1 ns at least | 4.17 ns | 2.68 ns | 2.62 ns | 3.66 ns | 2.12 ns |
+| clkphase, boost inside its window | 1 ns at least | 2.75 ns | 2.07 ns | 1.89 ns | 2.72 ns | 1.46 ns |
+| clkphase, phases at rest | 0.1 V at most | 12.2 mV | 0.006 mV | 0.12 mV | 2.6 mV | 0.78 mV |
 | clkphase, p1 pulses after a trip | 1 at most | 0 | 0 | 0 | 0 | 0 |
 | comp, decision rising / falling | 20 ns at most | 8.6 / 8.7 ns | 5.9 / 6.1 ns | 5.6 / 5.4 ns | 7.1 / 7.4 ns | 5.6 / 5.1 ns |
 | comp, start-up | 640 ns at most | 19.6 ns | 14.0 ns | 14.4 ns | 15.8 ns | 14.3 ns |
@@ -189,8 +193,8 @@ at 0.037 V. The case is listed in signoff/pending and is not mended yet.
 
 | item | figure | reason |
 |---|---|---|
-| 1.8 V device stress at ff | 2.19 V against 2.1 V | At the first overlap after each wake-up the rising p1 couples through stage 1's switched p-well and Cmid1 into n2 and its pump capacitor, and lifts p2 about 0.2 V above VDD faster than the p2 driver's PMOS returns it. Three attempts are recorded (sense chains, stack node capacitors, Cmid and the p driver). |
-| ripple at ff with 20 uA (stretch) | 299 mV against 250 mV | One output transfer, the hysteresis and the comparator's delay add up to about 300 mV; a lower ripple needs two interleaved half-size pumps. |
+| switched p-wells of the pump | 0.752 to 0.880 V against 0.5 V | When the output node of a stage falls at each swap, Cmid holds the p-well at the input node, and the well switch's gate drive equals the forward voltage it is to relieve, so the source or drain junction conducts first. Sizes and three structures were tried and are recorded in the note on the pump well switches. |
+| ripple at ff with 20 uA (stretch) | 300 mV against 250 mV | One output transfer, the hysteresis and the comparator's delay add up to about 300 mV; a lower ripple needs two interleaved half-size pumps. |
 | pump bench start-up at ss with low passives | 0.303 V against 0.3 V | See Crossings; the macro's own wake-up stays at 0.037 V there. |
 | deep n-well ties in LVS | not checked by LVS | Magic extracts no well junction, so `make wells` follows each deep n-well from its port label instead. |
 
