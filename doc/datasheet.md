@@ -193,7 +193,7 @@ at 0.037 V. The case is listed in signoff/pending and is not mended yet.
 
 | item | figure | reason |
 |---|---|---|
-| switched p-wells of the pump | 0.752 to 0.880 V against 0.5 V | When the output node of a stage falls at each swap, Cmid holds the p-well at the input node, and the well switch's gate drive equals the forward voltage it is to relieve, so the source or drain junction conducts first. Sizes and three structures were tried and are recorded in the note on the pump well switches. |
+| switched p-wells of the pump | 0.713 to 0.880 V against 0.5 V | When the output node of a stage falls at each swap, Cmid holds the p-well at the input node, and the well switch's gate drive equals the forward voltage it is to relieve, so the source or drain junction conducts first. Sizes and three structures were tried and are recorded in the note on the pump well switches. |
 | ripple at ff with 20 uA (stretch) | 300 mV against 250 mV | One output transfer, the hysteresis and the comparator's delay add up to about 300 mV; a lower ripple needs two interleaved half-size pumps. |
 | pump bench start-up at ss with low passives | 0.303 V against 0.3 V | See Crossings; the macro's own wake-up stays at 0.037 V there. |
 | deep n-well ties in LVS | not checked by LVS | Magic extracts no well junction, so `make wells` follows each deep n-well from its port label instead. |
