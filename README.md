@@ -190,7 +190,10 @@ with eight side by side, each of the 17 cycle runs took 3.9 to 5.6 minutes and e
 now on the pump, about 2.1 minutes. The rows took 16.2 minutes and the three planted faults 4.0
 minutes.
 
-CI_TIME_PARAGRAPH
+The whole `.ci/run` of 78256c1 took 22.5 minutes on a clean clone with an empty HOME on 8 cores
+(the set-up, the layout, the measurement tests and both configurations). It ended SIGNOFF PASS
+for fujel_pump and SIGNOFF OPEN for fujel, with pw_forward the only open row, caught all four
+planted faults, and gave every figure of the run of a576818 again.
 
 ## Listed misses
 
