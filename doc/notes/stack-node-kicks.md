@@ -8,7 +8,7 @@ pulse at 3.6 us, pump core extracted) showed the next nodes in line. At 1.98 V a
 | node | kick | pair | cause |
 |---|---|---|---|
 | clr_m (clear stack of the input latch) | -0.12 V | 2.14 V across M171 | M172 turning off as clk_en rises at wake-up, with 8 fF on the node |
-| nx (comparator output stack) | +0.17 V | 2.14 to 2.15 V across MNP2 | the enable PMOS turning off with nx at VDD as comp_en falls |
+| nx (comparator output stack) | +0.13 V | 2.10 V across MNP2 | the enable PMOS turning off with nx at VDD as comp_en falls |
 | tl_b, th_b (stop timer outputs) | -0.12 V | 2.10 V across xm44 and xm48 | the reset NMOS discharges tl in 0.5 ns, and the L = 1 inverter's gate couples the fall into its output before it switches |
 | n2_b, n1_b (latch PMOS stacks) | +0.11 V | 2.09 V across xm60 | M60 (stop2) turning off with the stack at VDD |
 | stop2_m | -0.10 V | 2.08 V across xm45 | M45 (en_h) turning off with the node floating low |
@@ -31,4 +31,4 @@ whole runs are in the README.
 
 - The first comparator fix only reordered the stack. It held nx in the short run, where `above`
   was low as EN fell, but in the run with the EN pulse `above` was high as comp_en fell and nx
-  reached 2.151 V. The 18 fF went in with it.
+  reached 2.151 V (2.144 V across MNP2). The 18 fF went in with it.
