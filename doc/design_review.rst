@@ -287,8 +287,8 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
        figure
    * - L3
      - The stop timer output tl_b dips 0.12 V below ground when its reset NMOS discharges tl in
-       0.5 ns, 2.102 V across xm44 at ff. The same short benches showed clr_m, nx, n2_b and
-       stop2_m kicked 0.10 to 0.17 V past a rail.
+       0.5 ns, 2.102 V across xm44 at ff. Short benches at ff showed clr_m, nx, n2_b and
+       stop2_m kicked 0.10 to 0.13 V past a rail.
      - medium
      - The timer resets are 0.42 by 0.5 um, so the L = 1 inverter follows its input. The stack
        nodes carry MIM capacitors, and the comparator's output stack is reordered (note on the
