@@ -44,11 +44,11 @@ so a rising boost is seen early and a falling one late.
 ## Results
 
 The figures of the whole macro are in the README. On the short bench at ff, v_lv_max_v fell from
-2.1915 V (p2 driver) to 2.0846 V, now set by the comparator's bias node at enable. p1 and p2 still
-reach 2.10 V at ff, on 5 V devices only.
+2.1915 V (p2 driver, tree of 2963e63) to 2.0846 V (circuit of 5836e6b), now set by the comparator's
+bias node at enable. p1 and p2 still reach 2.10 V at ff, on 5 V devices only.
 
-The open-loop current at ss (`signoff sim signoff/fujel.toml iopen --corner ss --samples 0`, pump
-core extracted) is 47.58 uA, against 47.5 uA before.
+The open-loop current at ss over 20 mismatch samples is 47.57 to 47.68 uA in the whole run of
+a576818 (pump core extracted), against 47.53 to 47.67 uA in the whole run of d1507fe.
 
 ## Failures on the way
 

@@ -23,7 +23,7 @@ pulse at 3.6 us, pump core extracted) showed the next nodes in line. At 1.98 V a
   next to the output, and nx carries 18 fF to VDD. nx now sits at the output's level when the
   comparator is disabled with `above` low, and is held when it is disabled with `above` high.
 
-On the short benches at ff the largest 1.8 V pair is then 2.0846 V, the comparator's bias node nr
+On the short benches at ff, with the circuit of 5836e6b, the largest 1.8 V pair is then 2.0846 V, the comparator's bias node nr
 kicked 0.105 V below ground as comp_en rises, which was there before and is left as it is. The
 whole runs are in the README.
 
