@@ -91,17 +91,18 @@ $(SETUP): requirements.txt
 cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES := clkphase comp divdis pump
+# each block's shortest bench and the macro's open-loop current at the crossings of the ranges, a
+# recorded sweep outside CI (sweeps/crossings.toml)
+CROSSING_BENCHES := clkphase comp divdis pump iopen
 
 crossings: setup netlists layout
-	@status=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$bench --samples 0 -j 2 --out $(BUILD)/crossings/$$bench || status=1; \
-	done; exit $$status
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc) --out $(BUILD)/crossings
 
-# measurement tests, then the whole sign-off; only SIGNOFF PASS is signed off
+# measurement tests, then the whole sign-off of each configuration in signoff/; only SIGNOFF PASS is
+# signed off
 test: setup netlists seq layout wells
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/fujel_pump.toml || status=$$?; \
 	  signoff run signoff/fujel.toml || status=$$?; \
+	  signoff run signoff/fujel_margin.toml || status=$$?; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -5,11 +5,14 @@ vdd vdds 0 pwl(0 0 20n {vdd})
 rvdd vdds vdd 1
 
 * four phases, 40 ns period: p1 and p2 overlap 2 ns at each swap, each boost lies 1.5 ns inside
-* the window where its main phase is alone, and the first p1 window has no overlap before it
-vp1 p1s 0 pulse(0 {vdd} 41n 0.5n 0.5n 22n 40n)
-vb1 b1s 0 pulse(0 {vdd} 45.5n 0.5n 0.5n 13n 40n)
-vp2 p2s 0 pulse(0 {vdd} 61n 0.5n 0.5n 22n 40n)
-vb2 b2s 0 pulse(0 {vdd} 65.5n 0.5n 0.5n 13n 40n)
+* the window where its main phase is alone, and the first p1 window has no overlap before it.
+* The phases start in the macro's own order: the sequencer's settle count (16 clocks, 640 ns)
+* lets the precharge devices lift n1 to n4 before clk_en rises, and p1 rises first
+.param t_phase=681n
+vp1 p1s 0 pulse(0 {vdd} {t_phase} 0.5n 0.5n 22n 40n)
+vb1 b1s 0 pulse(0 {vdd} {t_phase+4.5n} 0.5n 0.5n 13n 40n)
+vp2 p2s 0 pulse(0 {vdd} {t_phase+20n} 0.5n 0.5n 22n 40n)
+vb2 b2s 0 pulse(0 {vdd} {t_phase+24.5n} 0.5n 0.5n 13n 40n)
 rp1 p1s p1 5
 rb1 b1s b1 20
 rp2 p2s p2 5
@@ -95,10 +98,10 @@ meas tran vgs_boost_min2_v min v(boost2) from=3u to=4u
 meas tran vgs_boost_min3_v min v(boost3) from=3u to=4u
 meas tran vgs_boost_min4_v min v(boost4) from=3u to=4u
 
-* start-up
+* start-up, from the first rising edge of p1
 meas tran t48 when v(vstart)=4.8 rise=1
 if t48 > 0
-  let t_start_us = t48 * 1e6
+  let t_start_us = (t48 - 681e-9) * 1e6
   echo "t_start_us = $&t_start_us"
 end
 meas tran vstart_max_v max v(vstart)

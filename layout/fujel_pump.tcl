@@ -118,7 +118,7 @@ set pitch 48.0
 set dnw_x 10.0
 set dnw_y 26.0
 set dnw_w 27.8
-set dnw_h 15.6
+set dnw_h 9.6
 # Each stage's input and output buses swap levels A and B from one stage to the next, so every
 # pump node runs straight on from the stage that drives it into the stage that it feeds.
 set in_levels {A B}
@@ -151,7 +151,7 @@ for {set i 0} {$i <= 4} {incr i} {
 
     # main p-well
     set yd [expr {$dy + 3.0}]
-    mos Mpass$i [expr {$dx + 4.255}] $yd 10 4 [list "$oa $out" "$ia $in" "$oa $out" "$ia $in" "$oa $out"] "G $g"
+    mos Mpass$i [expr {$dx + 4.255}] $yd 4 4 [list "$oa $out" "$ia $in" "$oa $out" "$ia $in" "$oa $out"] "G $g"
     mos Mbulka$i [expr {$dx + 7.72}] $yd 1 1 [list "$ia $in" "PW $pw"] "$oa $out"
     mos Mbulkb$i [expr {$dx + 10.0}] $yd 1 1 [list "PW $pw" "$oa $out"] "$ia $in"
     if {$i == 4} {
@@ -166,7 +166,7 @@ for {set i 0} {$i <= 4} {incr i} {
     }
 
     # auxiliary p-well
-    mos Maux$i [expr {$dx + 17.86}] $yd 10 1 [list "$ia $in" "G $g"] $auxgate
+    mos Maux$i [expr {$dx + 17.86}] $yd 4 1 [list "$ia $in" "G $g"] $auxgate
     mos Mauxa$i [expr {$dx + 20.14}] $yd 1 1 [list $ref "PA $pa"] "G $g"
     mos Mauxb$i [expr {$dx + 22.42}] $yd 1 1 [list "PA $pa" "G $g"] $refgate
     if {$i < 4} {mos Mpre$i [expr {$dx + 24.70}] $yd 1 1 [list "$ia $in" "G $g"] "$ia $in"}
@@ -203,14 +203,21 @@ for {set i 0} {$i <= 4} {incr i} {
     rect metal1 [expr {$lx - 0.13}] [expr {$ry - 4.1}] [expr {$lx + 0.13}] [expr {$ry + 4.1}]
     stub bottom VSS VSS $lx [expr {$ry + 4.0}]
 
-    # precharge diode
-    if {$i > 0} {
+    # precharge diode; the one on n4 is two fingers of 12 um, drain VDD in the middle
+    if {$i > 0 && $i < 4} {
         set mx [expr {$x0 + 40.5}]
         mos Mpc$i $mx 3.0 8 1 [list "$ia $in" "VDD VDD"] "-" bottom
         rect metal1 [expr {$mx}] 2.61 [expr {$mx + 0.51}] 3.3
         ring mvpsd mvpsc [expr {$mx - 1.64}] 1.43 [expr {$mx + 1.64}] 12.1 0.5
         rect pwell [expr {$mx - 1.64}] 1.43 [expr {$mx + 1.64}] 12.1
         ring_tie bottom VSS VSS [expr {$mx - 1.39}] 1.43 12.1
+    } elseif {$i == 4} {
+        set mx [expr {$x0 + 40.5}]
+        mos Mpc$i $mx 3.0 12 2 [list "$ia $in" "VDD VDD" "$ia $in"] "-" bottom
+        rect metal1 [expr {$mx - 0.13}] 2.61 [expr {$mx + 0.13}] 3.3
+        ring mvpsd mvpsc [expr {$mx - 2.04}] 1.43 [expr {$mx + 2.04}] 16.1 0.5
+        rect pwell [expr {$mx - 2.04}] 1.43 [expr {$mx + 2.04}] 16.1
+        ring_tie bottom VSS VSS [expr {$mx - 1.79}] 1.43 16.1
     }
 }
 
@@ -251,12 +258,12 @@ for {set i 0} {$i <= 4} {incr i} {
     set cx [mim Cwell$i 8 8 [expr {$x0 + 19.9}] 50.5]
     drop PA pa$i [expr {$x0 + 23.0}] 51.0
     drop $ia $in [expr {$cx + 4.67}] 50.6
-    set cx [mim Caux$i 12 12 [expr {$x0 + 31.1}] 50.5]
-    drop G g$i [expr {$x0 + 40.0}] 51.0
-    to_rail $boost [expr {$cx + 6.67}] 62.5
-    set cx [mim Cblnc$i 4 4 [expr {$x0 + 31.1}] 64.3]
-    rect metal4 [expr {$x0 + 31.5}] 62.0 [expr {$x0 + 33.0}] 65.0
-    to_rail $phase [expr {$cx + 2.67}] 68.3
+    set cx [mim Caux$i 10 10 [expr {$x0 + 31.1}] 50.5]
+    drop G g$i [expr {$x0 + 39.0}] 51.0
+    to_rail $boost [expr {$cx + 5.67}] 60.5
+    set cx [mim Cblnc$i 2 2 [expr {$x0 + 31.1}] 64.3]
+    rect metal4 [expr {$x0 + 31.5}] 60.0 [expr {$x0 + 33.0}] 65.0
+    to_rail $phase [expr {$cx + 1.67}] 66.3
 
     # pump capacitor of the output node
     if {$i < 4} {

@@ -45,8 +45,10 @@ meas tran rise_in when vfb=1.2 rise=1 td=2.9u
 meas tran rise_out when above=half rise=1 td=2.9u
 meas tran trip_up find vfb when above=half rise=1 td=4.5u
 meas tran trip_down find vfb when above=half fall=1 td=11u
-meas tran div_out find v(divfb) at=1.5u
-meas tran div_current find vdiv#branch at=1.5u
+* the divider's compensation capacitors settle with a time constant of about 1.2 us after its
+* switch closes at 1 us, so its ratio and current are read at 16 us
+meas tran div_out find v(divfb) at=16u
+meas tran div_current find vdiv#branch at=16u
 meas tran sat_current find vsat#branch at=1.5u
 meas tran lin_current find vlin#branch at=1.5u
 

@@ -7,16 +7,16 @@
 module fujel_analog #(
   parameter int  STAGES = 4,
   parameter real FREQUENCY = 25e6,                // Hz
-  parameter real PUMP_CAPACITANCE = 3.847e-12,    // F, Cp from the slope of the open-loop line
-  parameter real STAGE_LOSS = 0.332,              // V, Vohm + Vstry of one stage
-  parameter real PRECHARGE_DROP = 0.886,          // V, VDD less the precharged node level
+  parameter real PUMP_CAPACITANCE = 3.564e-12,    // F, Cp from the slope of the open-loop line
+  parameter real STAGE_LOSS = 0.236,              // V, Vohm + Vstry of one stage
+  parameter real PRECHARGE_DROP = 0.860,          // V, VDD less the precharged node level
   parameter real OUTPUT_CAPACITANCE = 20e-12,     // F
-  parameter real DIVIDER_RATIO = 4.1433,
-  parameter real DIVIDER_RESISTANCE = 1.159e6,    // Ohm
+  parameter real DIVIDER_RATIO = 4.1413,
+  parameter real DIVIDER_RESISTANCE = 4.620e6,    // Ohm
   parameter real TRIP_RISE = 5.32e-3,             // V above VREF, vfb rising
   parameter real TRIP_FALL = -5.26e-3,            // V above VREF, vfb falling
-  parameter real DELAY_RISE = 6.97e-9,            // s
-  parameter real DELAY_FALL = 6.95e-9,            // s
+  parameter real DELAY_RISE = 7.06e-9,            // s
+  parameter real DELAY_FALL = 7.00e-9,            // s
   parameter real ENABLE_DELAY = 15.0e-9,          // s
   parameter real DISCHARGE_CURRENT = 252.5e-6,    // A, saturated
   parameter real DISCHARGE_CONDUCTANCE = 0.530e-3, // S, at 0.1 V
@@ -124,16 +124,16 @@ endmodule
 module fujel_model #(
   parameter int  STAGES = 4,
   parameter real FREQUENCY = 25e6,
-  parameter real PUMP_CAPACITANCE = 3.847e-12,
-  parameter real STAGE_LOSS = 0.332,
-  parameter real PRECHARGE_DROP = 0.886,
+  parameter real PUMP_CAPACITANCE = 3.564e-12,
+  parameter real STAGE_LOSS = 0.236,
+  parameter real PRECHARGE_DROP = 0.860,
   parameter real OUTPUT_CAPACITANCE = 20e-12,
-  parameter real DIVIDER_RATIO = 4.1433,
-  parameter real DIVIDER_RESISTANCE = 1.159e6,
+  parameter real DIVIDER_RATIO = 4.1413,
+  parameter real DIVIDER_RESISTANCE = 4.620e6,
   parameter real TRIP_RISE = 5.32e-3,
   parameter real TRIP_FALL = -5.26e-3,
-  parameter real DELAY_RISE = 6.97e-9,
-  parameter real DELAY_FALL = 6.95e-9,
+  parameter real DELAY_RISE = 7.06e-9,
+  parameter real DELAY_FALL = 7.00e-9,
   parameter real ENABLE_DELAY = 15.0e-9,
   parameter real DISCHARGE_CURRENT = 252.5e-6,
   parameter real DISCHARGE_CONDUCTANCE = 0.530e-3,

@@ -26,12 +26,12 @@ C {iopin.sym} -300 60 0 0 {name=p19 lab=pa2}
 C {iopin.sym} -300 80 0 0 {name=p20 lab=pa3}
 C {iopin.sym} -300 100 0 0 {name=p21 lab=pa4}
 T {stage 0} 0 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mpass0 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Mpass0 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=pw0}
-T {width sets the transfer loss} -40 45 0 0 0.2 0.2 {}
+T {W = 16 in four 4 um fingers, so the deep n-well is low; its gate is most of the gate node that Caux must boost, and the transfer still comes within 30 mV of its end in the 13 ns boost at ss with low passives} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 0 0 0 {name=Mbulka0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 160 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 0 0 0 {name=l6 sig_type=std_logic lab=n1}
@@ -44,12 +44,12 @@ C {lab_pin.sym} 260 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 300 0 0 0 {name=l12 sig_type=std_logic lab=pw0}
 T {well switch, minimum} 240 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Maux0 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Maux0 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 20 150 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 180 0 0 {name=l14 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 210 0 0 {name=l15 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 20 180 0 0 {name=l16 sig_type=std_logic lab=pa0}
-T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} -40 225 0 0 0.2 0.2 {}
+T {resets the gate to the input node while the output node is high; its gate loads the output node, W = 4} -40 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 180 0 0 {name=Mauxa0 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 160 150 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 180 0 0 {name=l18 sig_type=std_logic lab=g0}
@@ -73,14 +73,14 @@ C {lab_pin.sym} 560 150 0 0 {name=l29 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 560 210 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 180 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 520 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=Caux0 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=Caux0 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l32 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 0 390 0 0 {name=l33 sig_type=std_logic lab=b2}
-T {keeps the gate node near a tenth of Cp} -40 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=Cblnc0 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {boosts the gate about 1.1 V; the input node recharges it every period, so it loads the pump node like a stray} -40 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 360 0 0 {name=Cblnc0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 140 330 0 0 {name=l34 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 140 390 0 0 {name=l35 sig_type=std_logic lab=p2}
-T {small, so Caux dominates the gate node} 100 405 0 0 0.2 0.2 {}
+T {minimum, so Caux dominates the gate node} 100 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 360 0 0 {name=Cmid0 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l36 sig_type=std_logic lab=pw0}
 C {lab_pin.sym} 280 390 0 0 {name=l37 sig_type=std_logic lab=VDD}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 420 510 0 0 {name=l46 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 570 0 0 {name=l47 sig_type=std_logic lab=p1}
 T {3 pF pump capacitor} 380 585 0 0 0.2 0.2 {}
 T {stage 1} 700 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass1 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=Mpass1 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 720 -30 0 0 {name=l50 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 680 0 0 0 {name=l51 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 720 30 0 0 {name=l52 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 0 0 0 {name=l53 sig_type=std_logic lab=pw1}
-T {width sets the transfer loss} 660 45 0 0 0.2 0.2 {}
+T {W = 16 in four 4 um fingers, so the deep n-well is low; its gate is most of the gate node that Caux must boost, and the transfer still comes within 30 mV of its end in the 13 ns boost at ss with low passives} 660 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=Mbulka1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 860 -30 0 0 {name=l54 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 0 0 0 {name=l55 sig_type=std_logic lab=n2}
@@ -112,12 +112,12 @@ C {lab_pin.sym} 960 0 0 0 {name=l59 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1000 30 0 0 {name=l60 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 1000 0 0 0 {name=l61 sig_type=std_logic lab=pw1}
 T {well switch, minimum} 940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=Maux1 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 180 0 0 {name=Maux1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 720 150 0 0 {name=l62 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 680 180 0 0 {name=l63 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 720 210 0 0 {name=l64 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 720 180 0 0 {name=l65 sig_type=std_logic lab=pa1}
-T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 660 225 0 0 0.2 0.2 {}
+T {resets the gate to the input node while the output node is high; its gate loads the output node, W = 4} 660 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 180 0 0 {name=Mauxa1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 860 150 0 0 {name=l66 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 820 180 0 0 {name=l67 sig_type=std_logic lab=g1}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 1260 150 0 0 {name=l78 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1260 210 0 0 {name=l79 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1240 180 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 1220 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=Caux1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 360 0 0 {name=Caux1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 330 0 0 {name=l81 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 390 0 0 {name=l82 sig_type=std_logic lab=b1}
-T {keeps the gate node near a tenth of Cp} 660 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 360 0 0 {name=Cblnc1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {boosts the gate about 1.1 V; the input node recharges it every period, so it loads the pump node like a stray} 660 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 360 0 0 {name=Cblnc1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 330 0 0 {name=l83 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 840 390 0 0 {name=l84 sig_type=std_logic lab=p1}
-T {small, so Caux dominates the gate node} 800 405 0 0 0.2 0.2 {}
+T {minimum, so Caux dominates the gate node} 800 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 360 0 0 {name=Cmid1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 330 0 0 {name=l85 sig_type=std_logic lab=pw1}
 C {lab_pin.sym} 980 390 0 0 {name=l86 sig_type=std_logic lab=n1}
@@ -162,12 +162,12 @@ C {lab_pin.sym} 1120 510 0 0 {name=l95 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1120 570 0 0 {name=l96 sig_type=std_logic lab=p2}
 T {3 pF pump capacitor} 1080 585 0 0 0.2 0.2 {}
 T {stage 2} 1400 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=Mpass2 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=Mpass2 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1420 -30 0 0 {name=l99 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1380 0 0 0 {name=l100 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1420 30 0 0 {name=l101 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1420 0 0 0 {name=l102 sig_type=std_logic lab=pw2}
-T {width sets the transfer loss} 1360 45 0 0 0.2 0.2 {}
+T {W = 16 in four 4 um fingers, so the deep n-well is low; its gate is most of the gate node that Caux must boost, and the transfer still comes within 30 mV of its end in the 13 ns boost at ss with low passives} 1360 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 0 0 0 {name=Mbulka2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1560 -30 0 0 {name=l103 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 0 0 0 {name=l104 sig_type=std_logic lab=n3}
@@ -180,12 +180,12 @@ C {lab_pin.sym} 1660 0 0 0 {name=l108 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1700 30 0 0 {name=l109 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1700 0 0 0 {name=l110 sig_type=std_logic lab=pw2}
 T {well switch, minimum} 1640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 180 0 0 {name=Maux2 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 180 0 0 {name=Maux2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1420 150 0 0 {name=l111 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1380 180 0 0 {name=l112 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1420 210 0 0 {name=l113 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1420 180 0 0 {name=l114 sig_type=std_logic lab=pa2}
-T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 1360 225 0 0 0.2 0.2 {}
+T {resets the gate to the input node while the output node is high; its gate loads the output node, W = 4} 1360 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 180 0 0 {name=Mauxa2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 1560 150 0 0 {name=l115 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1520 180 0 0 {name=l116 sig_type=std_logic lab=g2}
@@ -209,14 +209,14 @@ C {lab_pin.sym} 1960 150 0 0 {name=l127 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1960 210 0 0 {name=l128 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1940 180 0 0 {name=l129 sig_type=std_logic lab=VSS}
 T {returns a trapped boost to the input node when the clock stops, slow against the 13 ns boost} 1920 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 0 {name=Caux2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 360 0 0 {name=Caux2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 330 0 0 {name=l130 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1400 390 0 0 {name=l131 sig_type=std_logic lab=b2}
-T {keeps the gate node near a tenth of Cp} 1360 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=Cblnc2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {boosts the gate about 1.1 V; the input node recharges it every period, so it loads the pump node like a stray} 1360 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 360 0 0 {name=Cblnc2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1540 330 0 0 {name=l132 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1540 390 0 0 {name=l133 sig_type=std_logic lab=p2}
-T {small, so Caux dominates the gate node} 1500 405 0 0 0.2 0.2 {}
+T {minimum, so Caux dominates the gate node} 1500 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 360 0 0 {name=Cmid2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 330 0 0 {name=l134 sig_type=std_logic lab=pw2}
 C {lab_pin.sym} 1680 390 0 0 {name=l135 sig_type=std_logic lab=n2}
@@ -230,12 +230,12 @@ C {lab_pin.sym} 1820 510 0 0 {name=l144 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1820 570 0 0 {name=l145 sig_type=std_logic lab=p1}
 T {3 pF pump capacitor} 1780 585 0 0 0.2 0.2 {}
 T {stage 3} 2100 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mpass3 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=Mpass3 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2120 -30 0 0 {name=l148 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2080 0 0 0 {name=l149 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2120 30 0 0 {name=l150 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2120 0 0 0 {name=l151 sig_type=std_logic lab=pw3}
-T {width sets the transfer loss} 2060 45 0 0 0.2 0.2 {}
+T {W = 16 in four 4 um fingers, so the deep n-well is low; its gate is most of the gate node that Caux must boost, and the transfer still comes within 30 mV of its end in the 13 ns boost at ss with low passives} 2060 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 0 0 0 {name=Mbulka3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2260 -30 0 0 {name=l152 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2220 0 0 0 {name=l153 sig_type=std_logic lab=n4}
@@ -248,12 +248,12 @@ C {lab_pin.sym} 2360 0 0 0 {name=l157 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2400 30 0 0 {name=l158 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 2400 0 0 0 {name=l159 sig_type=std_logic lab=pw3}
 T {well switch, minimum} 2340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 180 0 0 {name=Maux3 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 180 0 0 {name=Maux3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2120 150 0 0 {name=l160 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2080 180 0 0 {name=l161 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2120 210 0 0 {name=l162 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2120 180 0 0 {name=l163 sig_type=std_logic lab=pa3}
-T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 2060 225 0 0 0.2 0.2 {}
+T {resets the gate to the input node while the output node is high; its gate loads the output node, W = 4} 2060 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 180 0 0 {name=Mauxa3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2260 150 0 0 {name=l164 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2220 180 0 0 {name=l165 sig_type=std_logic lab=g3}
@@ -277,14 +277,14 @@ C {lab_pin.sym} 2660 150 0 0 {name=l176 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2660 210 0 0 {name=l177 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2640 180 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {returns a trapped boost to the input node when the clock stops; to n3, not to the p-well, because in power-down n3 and n4 fall together with both well switches off, and a bleed into the p-well would forward its junction} 2620 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 360 0 0 {name=Caux3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 330 0 0 {name=l179 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2100 390 0 0 {name=l180 sig_type=std_logic lab=b1}
-T {keeps the gate node near a tenth of Cp} 2060 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cblnc3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {boosts the gate about 1.1 V; the input node recharges it every period, so it loads the pump node like a stray} 2060 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 360 0 0 {name=Cblnc3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2240 330 0 0 {name=l181 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 2240 390 0 0 {name=l182 sig_type=std_logic lab=p1}
-T {small, so Caux dominates the gate node} 2200 405 0 0 0.2 0.2 {}
+T {minimum, so Caux dominates the gate node} 2200 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 360 0 0 {name=Cmid3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2380 330 0 0 {name=l183 sig_type=std_logic lab=pw3}
 C {lab_pin.sym} 2380 390 0 0 {name=l184 sig_type=std_logic lab=n3}
@@ -298,12 +298,12 @@ C {lab_pin.sym} 2520 510 0 0 {name=l193 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2520 570 0 0 {name=l194 sig_type=std_logic lab=p2}
 T {3 pF pump capacitor} 2480 585 0 0 0.2 0.2 {}
 T {output switch} 2800 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=Mpass4 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=Mpass4 W=16 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2820 -30 0 0 {name=l197 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2780 0 0 0 {name=l198 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2820 30 0 0 {name=l199 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 2820 0 0 0 {name=l200 sig_type=std_logic lab=pw4}
-T {width sets the transfer loss} 2760 45 0 0 0.2 0.2 {}
+T {W = 16 in four 4 um fingers, so the deep n-well is low; its gate is most of the gate node that Caux must boost, and the transfer still comes within 30 mV of its end in the 13 ns boost at ss with low passives} 2760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 0 0 0 {name=Mbulka4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2960 -30 0 0 {name=l201 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2920 0 0 0 {name=l202 sig_type=std_logic lab=VOUT}
@@ -316,12 +316,12 @@ C {lab_pin.sym} 3060 0 0 0 {name=l206 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 30 0 0 {name=l207 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3100 0 0 0 {name=l208 sig_type=std_logic lab=pw4}
 T {well switch, minimum} 3040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 180 0 0 {name=Maux4 W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 180 0 0 {name=Maux4 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2820 150 0 0 {name=l209 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 2780 180 0 0 {name=l210 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2820 210 0 0 {name=l211 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2820 180 0 0 {name=l212 sig_type=std_logic lab=pa4}
-T {carries the gate up with the input node in the 2 ns overlap, W = 10 to finish in it} 2760 225 0 0 0.2 0.2 {}
+T {resets the gate to the input node while the output node is high; its gate loads the output node, W = 4} 2760 225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 180 0 0 {name=Mauxa4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}}
 C {lab_pin.sym} 2960 150 0 0 {name=l213 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 2920 180 0 0 {name=l214 sig_type=std_logic lab=g4}
@@ -339,14 +339,14 @@ C {lab_pin.sym} 3360 150 0 0 {name=l225 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 3360 210 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3340 180 0 0 {name=l227 sig_type=std_logic lab=VSS}
 T {about 3 MOhm to VSS, 1.7 uA at 5 V: g4 falls below both n4 and VOUT when the clock stops, within about a microsecond, so a discharged VOUT sees no diode from n4 after a power-down (6 MOhm left 2.6 uA from VDD into VOUT 2.5 us after EN fell at ff), and no floating p-well is charged by the bleed} 3320 225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 360 0 0 {name=Caux4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 330 0 0 {name=l228 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2800 390 0 0 {name=l229 sig_type=std_logic lab=b2}
-T {keeps the gate node near a tenth of Cp} 2760 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 360 0 0 {name=Cblnc4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {boosts the gate about 1.1 V; the input node recharges it every period, so it loads the pump node like a stray} 2760 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 360 0 0 {name=Cblnc4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2940 330 0 0 {name=l230 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2940 390 0 0 {name=l231 sig_type=std_logic lab=p2}
-T {small, so Caux dominates the gate node} 2900 405 0 0 0.2 0.2 {}
+T {minimum, so Caux dominates the gate node} 2900 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 360 0 0 {name=Cmid4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3080 330 0 0 {name=l232 sig_type=std_logic lab=pw4}
 C {lab_pin.sym} 3080 390 0 0 {name=l233 sig_type=std_logic lab=n4}
@@ -393,9 +393,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 720 0 0 {name=C5 model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 2940 690 0 0 {name=l335 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 2940 750 0 0 {name=l336 sig_type=std_logic lab=p1}
 T {n5 swings a phase above VOUT, so the aux gate rises in the overlap as in the inner stages} 2900 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 720 0 0 {name=Mpc4 W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 720 0 0 {name=Mpc4 W=24 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3100 690 0 0 {name=l400 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3060 720 0 0 {name=l401 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3100 750 0 0 {name=l402 sig_type=std_logic lab=n4}
 C {lab_pin.sym} 3100 720 0 0 {name=l403 sig_type=std_logic lab=VSS}
-T {precharges n4 as Mpc1; g4 bleeds to VSS, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}
+T {precharges n4 as Mpc1; W = 24 catches n4 above the substrate when p2 first falls after a start into an empty VOUT; g4 bleeds to VSS, so Mpass4 stays off from it into a discharged VOUT} 3040 765 0 0 0.2 0.2 {}

@@ -49,14 +49,14 @@ The defaults are the model bench's figures at tt. Both modules take the same par
 
 | parameter | unit | source | tt | ss | ff |
 |---|---|---|---|---|---|
-| PUMP_CAPACITANCE | pF | N/(f·Rout) from the pump line | 3.847 | 3.011 | 3.413 |
-| STAGE_LOSS | V | ((N+1)VDD - open-circuit voltage)/N | 0.332 | 0.090 | 0.375 |
-| PRECHARGE_DROP | V | VDD less the mean of n1 to n4 before the clock starts | 0.886 | 0.991 | 0.774 |
-| DIVIDER_RATIO | | divider at 5.0 V, switch on | 4.1433 | 4.1435 | 4.1431 |
-| DIVIDER_RESISTANCE | MOhm | 5.0 V over the divider's current | 1.159 | 1.240 | 1.057 |
-| TRIP_RISE, TRIP_FALL | mV | vfb at the decision on 10 mV/us ramps, less VREF | 5.32, -5.26 | 4.49, -4.38 | 1.75, -1.73 |
-| DELAY_RISE, DELAY_FALL | ns | 20 mV overdrive steps | 6.97, 6.95 | 8.01, 8.54 | 5.03, 4.88 |
-| ENABLE_DELAY | ns | comp_en rising to `above` with vfb 20 mV high | 15.0 | 19.8 | 11.7 |
+| PUMP_CAPACITANCE | pF | N/(f·Rout) from the pump line | 3.564 | 3.611 | 3.203 |
+| STAGE_LOSS | V | ((N+1)VDD - open-circuit voltage)/N | 0.236 | 0.168 | 0.279 |
+| PRECHARGE_DROP | V | VDD less the mean of n1 to n4 before the clock starts | 0.860 | 0.976 | 0.748 |
+| DIVIDER_RATIO | | divider at 5.0 V, switch on, 15 us after it closes | 4.1413 | 4.1405 | 4.1414 |
+| DIVIDER_RESISTANCE | MOhm | 5.0 V over the divider's current | 4.620 | 4.943 | 4.211 |
+| TRIP_RISE, TRIP_FALL | mV | vfb at the decision on 10 mV/us ramps, less VREF | 5.32, -5.26 | 4.49, -4.37 | 1.74, -1.73 |
+| DELAY_RISE, DELAY_FALL | ns | 20 mV overdrive steps | 7.06, 7.00 | 8.10, 8.54 | 5.06, 4.90 |
+| ENABLE_DELAY | ns | comp_en rising to `above` with vfb 20 mV high | 15.0 | 19.7 | 11.7 |
 | DISCHARGE_CURRENT | uA | discharge switch at 5.0 V | 252.5 | 188.6 | 310.8 |
 | DISCHARGE_CONDUCTANCE | mS | discharge switch at 0.1 V | 0.530 | 0.521 | 0.531 |
 | OUTPUT_CAPACITANCE | pF | the output capacitor outside the macro | 20 | 20 | 20 |
@@ -80,17 +80,17 @@ for the same state. The wake-up time runs from EN at half supply to VOUT first a
 The bench prints wake_err_pct, both wake-up times, the model's mean VOUT from 5 to 6 us and every
 parameter. Any failed run, missing figure or unreadable value ends it with a non-zero exit.
 
-Results of `signoff sim signoff/fujel.toml model --corner C --samples 0 -j 1` at e9febd9 and again
-at 357353d (after the sequencer's single counter), with the same figures, one corner at a time, with
-the pump core extracted and the other blocks from their schematics. The run time is the range of
-these runs, with other work on the machine:
+Results of `signoff sim signoff/fujel.toml model --corner tt,ss,ff --samples 0 -j 3` on the tree
+of the commit that brought the 4.6 MOhm divider and the resized pump (with the note on the
+open-loop current at low passives), the three corners side by side, with the pump core extracted and the other blocks from
+their schematics. The run time is the longer of the two simulations that run side by side:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| wake_err_pct | 1.66 | 1.95 | 0.04 |
-| t_wake_model_us | 1.986 | 2.379 | 1.899 |
-| t_wake_transistor_us | 2.020 | 2.426 | 1.898 |
-| vout_mean_model_v (20 uA) | 4.985 | 4.974 | 4.970 |
-| pump_iout_low_ua (3.5 V), pump_iout_high_ua (5.0 V) | 100.3, 64.2 | 79.8, 51.6 | 104.5, 72.5 |
-| pump_open_v, pump_rout_kohm | 7.672, 41.6 | 7.740, 53.1 | 8.399, 46.9 |
-| bench run time | 43 to 67 s | 63 to 66 s | 50 to 56 s |
+| wake_err_pct | 2.58 | 4.96 | 0.44 |
+| t_wake_model_us | 1.928 | 2.154 | 1.848 |
+| t_wake_transistor_us | 1.979 | 2.267 | 1.857 |
+| vout_mean_model_v (20 uA) | 4.982 | 4.987 | 4.990 |
+| pump_iout_low_ua (3.5 V), pump_iout_high_ua (5.0 V) | 101.5, 68.1 | 88.6, 54.8 | 105.8, 75.7 |
+| pump_open_v, pump_rout_kohm | 8.056, 44.9 | 7.427, 44.3 | 8.783, 50.0 |
+| bench run time | 75 s | 86 s | 79 s |
