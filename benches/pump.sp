@@ -98,7 +98,7 @@ meas tran vgs_boost_min2_v min v(boost2) from=3u to=4u
 meas tran vgs_boost_min3_v min v(boost3) from=3u to=4u
 meas tran vgs_boost_min4_v min v(boost4) from=3u to=4u
 
-* start-up, from the first rising edge of p1
+* start-up, from the first rising edge of p1 (t_phase, 681 ns)
 meas tran t48 when v(vstart)=4.8 rise=1
 if t48 > 0
   let t_start_us = (t48 - 681e-9) * 1e6

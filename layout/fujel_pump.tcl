@@ -203,21 +203,21 @@ for {set i 0} {$i <= 4} {incr i} {
     rect metal1 [expr {$lx - 0.13}] [expr {$ry - 4.1}] [expr {$lx + 0.13}] [expr {$ry + 4.1}]
     stub bottom VSS VSS $lx [expr {$ry + 4.0}]
 
-    # precharge diode; the one on n4 is two fingers of 12 um, drain VDD in the middle
-    if {$i > 0 && $i < 4} {
+    # precharge diode, its gate tied to the VDD drain; the one on n4 is two fingers of 12 um with
+    # the drain in the middle: finger width, fingers, strips, gate tie, ring half width and top
+    if {$i > 0} {
         set mx [expr {$x0 + 40.5}]
-        mos Mpc$i $mx 3.0 8 1 [list "$ia $in" "VDD VDD"] "-" bottom
-        rect metal1 [expr {$mx}] 2.61 [expr {$mx + 0.51}] 3.3
-        ring mvpsd mvpsc [expr {$mx - 1.64}] 1.43 [expr {$mx + 1.64}] 12.1 0.5
-        rect pwell [expr {$mx - 1.64}] 1.43 [expr {$mx + 1.64}] 12.1
-        ring_tie bottom VSS VSS [expr {$mx - 1.39}] 1.43 12.1
-    } elseif {$i == 4} {
-        set mx [expr {$x0 + 40.5}]
-        mos Mpc$i $mx 3.0 12 2 [list "$ia $in" "VDD VDD" "$ia $in"] "-" bottom
-        rect metal1 [expr {$mx - 0.13}] 2.61 [expr {$mx + 0.13}] 3.3
-        ring mvpsd mvpsc [expr {$mx - 2.04}] 1.43 [expr {$mx + 2.04}] 16.1 0.5
-        rect pwell [expr {$mx - 2.04}] 1.43 [expr {$mx + 2.04}] 16.1
-        ring_tie bottom VSS VSS [expr {$mx - 1.79}] 1.43 16.1
+        if {$i < 4} {
+            lassign [list 8 1 [list "$ia $in" "VDD VDD"] $mx 0.51 1.64 12.1] w nf strips tx tw half top
+        } else {
+            lassign [list 12 2 [list "$ia $in" "VDD VDD" "$ia $in"] [expr {$mx - 0.13}] 0.26 2.04 16.1] \
+                w nf strips tx tw half top
+        }
+        mos Mpc$i $mx 3.0 $w $nf $strips "-" bottom
+        rect metal1 $tx 2.61 [expr {$tx + $tw}] 3.3
+        ring mvpsd mvpsc [expr {$mx - $half}] 1.43 [expr {$mx + $half}] $top 0.5
+        rect pwell [expr {$mx - $half}] 1.43 [expr {$mx + $half}] $top
+        ring_tie bottom VSS VSS [expr {$mx - $half + 0.25}] 1.43 $top
     }
 }
 
