@@ -302,13 +302,20 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
        Its figures are measured on full-swing edges, because the pump's kicks cross one level
        only (note on the clock-phase bench).
      - ``phase_overlap``, ``phase_boost_inside``, ``phase_rest_low``, ``phase_one_transfer``
-       (clkphase, every corner and the five crossings), the planted fault
+       (clkphase, every corner, and the five crossings in the recorded sweep), the planted fault
        ``tests/faults/clkgen_rest_high.patch``, and the clkphase tests of ``tests/test_measure.py``
    * - L5
      - The macro gives 34.0 uA open-loop at slow transistors with low passives.
      - high
-     - Not built yet.
-     - ``crossing_open_loop`` in ``signoff/pending``
+     - The divider is 4.6 MOhm with MIM capacitors across its legs, and the pump's boost network
+       is smaller (Mpass 16 um, Caux 10 by 10 um, Cblnc 2 by 2 um, Maux 4 um), because Caux,
+       recharged from the input node every period, loaded each pump node like a stray. The deep
+       n-wells are lower. The pump bench starts its phases in the macro's order, and Mpc4 is
+       24 um for the start into an empty output (notes on the open-loop current at low passives
+       and on the pump bench's start).
+     - ``open_loop_low_passives`` (iopen at both crossings, ``signoff/fujel_margin.toml``, in CI);
+       ``open_loop`` (iopen, ss, 20 samples); ``pump_open_loop`` and ``pump_dnw_forward`` at the
+       five crossings in the recorded sweep ``sweeps/crossings.toml``
    * - N1
      - A divider of several megaohm for the negative variant reports VNEG two or three pump
        periods late.

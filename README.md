@@ -27,43 +27,45 @@ leakage and wakes in a few microseconds.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/fujel.toml` and `signoff run
-signoff/fujel_pump.toml` of a576818, with the pump core simulated from its extracted layout
-(Magic, capacitance only), the other blocks from their schematics, and the sequencer in Verilator.
-The model rows compare the real-number model with the transistors, and the seq rows judge the
-sequencer's RTL, its Yosys netlist and its routed layout. The run ended SIGNOFF PASS for
-fujel_pump and SIGNOFF OPEN for fujel, whose only open row is pw_forward, listed in
-`signoff/pending` with its reason.
+The figures below come from the whole `signoff run` of `signoff/fujel.toml`,
+`signoff/fujel_pump.toml` and `signoff/fujel_margin.toml` in the `.ci/run` of 77d4b2a on a clean
+clone, with the pump core simulated from its extracted layout (Magic, capacitance only), the other
+blocks from their schematics, and the sequencer in Verilator. The model rows compare the
+real-number model with the transistors, and the seq rows judge the sequencer's RTL, its Yosys
+netlist and its routed layout. The run ended SIGNOFF PASS for fujel_pump and fujel_margin and
+SIGNOFF OPEN for fujel, whose only open row is pw_forward, listed in `signoff/pending` with its
+reason.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 5.019 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 5.036 / 4.986 V | 5.042 / 4.958 V | 4.995 / 4.986 V | met |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.958 to 5.063 V | | | met |
-| wake at 20 uA | 10 us at most | 2.02 us | 2.38 us | 1.90 us | met |
-| open_loop, 20 samples | 35 uA at least | | 47.57 to 47.68 uA | | met |
-| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.27 V | 3.00 V | 3.38 V | met |
-| stress_vgb_5v | 5.5 V at most | 3.29 V | 3.10 V | 3.45 V | met |
-| stress_vds_5v | 6.0 V at most | 5.20 V | 5.17 V | 5.17 V | met |
-| stress_lv | 2.1 V at most | 1.944 V | 1.793 V | 2.094 V | met |
-| pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.60 uA | 0.76 uA | 0.68 uA | met |
-| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.078 mV | 0.22 mV | 0.31 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 157.8 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 157.8 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 330 mV | 299 mV | 300 mV | missed at ff, gates nothing |
-| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.034 V | 0.033 V | 0.036 V | met |
-| pw_forward, switched p-wells, 0 and 20 uA (own) | 0.5 V at most | 0.835 V | 0.880 V | 0.752 V | open, listed in `signoff/pending` |
-| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.23 mV | 0.28 mV | met |
-| pd_clock_stopped_current (own) | 2 uA at most | | 0.76 uA | 0.85 uA | met |
-| phase_overlap, clock generator on the pump (own) | 1 ns at least | 2.56 ns | 4.32 ns | 1.82 ns | met |
+| function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.966 V | | | met |
+| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 4.970 / 4.976 V | 5.089 / 4.976 V | 4.988 / 4.967 V | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.936 to 4.985 V | | | met |
+| wake at 20 uA | 10 us at most | 1.98 us | 2.27 us | 1.86 us | met |
+| open_loop, 20 samples | 35 uA at least | | 53.68 to 53.92 uA | | met |
+| open_loop_low_passives, 1.62 V, -40 C, low passives, slow / fast transistors, `signoff/fujel_margin.toml` (own) | 40 uA at least | | 41.24 uA (ss_passives_low) | 42.57 uA (ff_cold_low) | met |
+| stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.48 V | 3.38 V | 3.64 V | met |
+| stress_vgb_5v | 5.5 V at most | 3.58 V | 3.38 V | 3.87 V | met |
+| stress_vds_5v | 6.0 V at most | 5.18 V | 5.18 V | 5.15 V | met |
+| stress_lv | 2.1 V at most | 1.944 V | 1.805 V | 2.094 V | met |
+| pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.57 uA | 0.56 uA | 0.58 uA | met |
+| pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.064 mV | 0.040 mV | 0.059 mV | met |
+| iq_reg at 10 uA | 400 uA at most | 131.0 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 131.0 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 242 mV | 253 mV | 204 mV | met at ff, where the row stands |
+| dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.032 V | 0.029 V | 0.040 V | met |
+| pw_forward, switched p-wells, 0 and 20 uA (own) | 0.5 V at most | 0.836 V | 0.902 V | 0.761 V | open, listed in `signoff/pending` |
+| pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.052 mV | 0.056 mV | met |
+| pd_clock_stopped_current (own) | 2 uA at most | | 0.62 uA | 0.65 uA | met |
+| phase_overlap, clock generator on the pump (own) | 1 ns at least | 2.56 ns | 4.32 ns | 1.81 ns | met |
 | phase_boost_inside (own) | 1 ns at least | 1.79 ns | 3.20 ns | 1.28 ns | met |
-| phase_rest_low (own) | 0.1 V at most | 1.4 mV | 11.0 mV | 0.16 mV | met |
+| phase_rest_low (own) | 0.1 V at most | 0.84 mV | 7.7 mV | 0.17 mV | met |
 | phase_one_transfer, p1 pulses after `above` rises (own) | 1 at most | 0 | 0 | 0 | met |
 | comp_decision, rising / falling (own) | 20 ns at most | 7.1 / 7.0 ns | 8.1 / 8.5 ns | 5.1 / 4.9 ns | met |
 | comp_startup (own) | 640 ns at most | 14.8 ns | 19.3 ns | 11.7 ns | met |
-| pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 64.04 uA | 51.87 uA | 71.78 uA | met on the extracted core |
-| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 1.55% | 2.13% | 0.09% | met |
-| div_ratio, divider at 5.0 V (own) | 4.10 to 4.19 | 4.1433 | 4.1435 | 4.1431 | met |
+| pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 68.01 uA | 55.80 uA | 75.04 uA | met on the extracted core |
+| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 2.58% | 4.96% | 0.44% | met |
+| div_ratio, divider at 5.0 V (own) | 4.10 to 4.19 | 4.1414 | 4.1414 | 4.1414 | met |
 | seq_bench, failures on the RTL and on its netlist | 0 | 0 | | | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | met |
 | seq_reset_values, seq_reset_clock_gate (own) | 0 | 0, 0 | | | met |
@@ -77,14 +79,18 @@ The largest 1.8 V pair at ff (2.094 V) is the CLK pin gate's NMOS at the RST_N p
 phases, which the pump still lifts to about 2.10 V at ff, carry only 5 V devices (short benches of
 the note on the main phase drivers). The p-well figure comes from the switched wells of the pump,
 whose junctions conduct at each swap. The note on the pump well switches gives the trials and the
-three structures that were tried.
+three structures that were tried; the smaller boost network of 77d4b2a raised the worst case from
+0.880 to 0.902 V at ss. The mean VOUT at ss with no load, 5.089 V, is the 1 us that follows a
+skip burst, which ends 0.18 V above the lower trip: with no load only the 4.6 MOhm divider
+discharges VOUT, at about 50 mV/us, so a 1 us window no longer averages the sawtooth (note on the
+open-loop current at low passives).
 
-The four planted faults were caught in the same runs:
+The four planted faults were caught in the same run:
 
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/clkgen_rest_high.patch` | the p2 gate loses its run input | phase_rest_low (clkphase) |
-| `tests/faults/div_trim_point.patch` | a divider trim segment entered at a tenth of its length, which moves the model's divider ratio | div_ratio (divdis) |
+| `tests/faults/div_leg_length.patch` | the second part of the divider's upper leg entered as 1670 um in place of 1760 um, which also moves the model's divider ratio | div_ratio (divdis) |
 | `tests/faults/pump_dnw_tie.patch` | the deep n-well of stage 2 drawn without its tie | the well-tie check `make wells` |
 | `tests/faults/seq_settle_skipped.patch` | the settle count skipped, so the pump clock starts with the bias | seq_bench (seqbench) |
 
@@ -97,12 +103,14 @@ column a stage from VDD on the left to VOUT on the right. Each column holds the 
 n-well with its two p-wells and tap rings, the bleed resistor and precharge diode in the
 substrate below, and the MIM capacitors above, with the four clock phases on metal 5 rails
 between the small capacitors and the pump capacitor. The picture is drawn from the GDS by
-`tools/layout_png.py` (`make figures`).
+`tools/layout_png.py` (`make figures`). The figures are those of the pump's own run in the
+`.ci/run` of 77d4b2a, where the deep n-wells are 9.6 um high and the transfer switches have four
+4 um fingers.
 
 | figure | value |
 |---|---|
 | fujel_pump.area_um2 | 29,539 um^2 (about 240 by 123 um) |
-| fujel_pump.wiring_fF (capacitance only) | 1,995 fF |
+| fujel_pump.wiring_fF (capacitance only) | 1,751 fF |
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and Netgen | matched |
 
@@ -119,7 +127,7 @@ in for a check that signoff cannot make and is listed in `signoff/pending`.
 | fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells, the five blocks |
 | fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2; the last stage of the p1 and p2 drivers and the first inverter of their sense chains are g5v0d10v5 devices, because the pump pushes the main phases past VDD |
 | fujel_pump | `xschem/fujel_pump.sch`, `layout/fujel_pump.tcl` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4, and an output switch whose auxiliary gate sits on a small pumped node n5; its well junctions are in `spice/fujel_pump_wells.spice` |
-| fujel_div | `xschem/fujel_div.sch` | res_high_po divider of about 1.16 MOhm, ratio 4.143, with a low-side g5v0d10v5 disconnect switch |
+| fujel_div | `xschem/fujel_div.sch` | res_high_po divider of 4.6 MOhm in 22 and 7 segments of 160 um, ratio 4.143, with MIM capacitors across its legs so that the tap follows VOUT at once, and a low-side g5v0d10v5 disconnect switch |
 | fujel_comp | `xschem/fujel_comp.sch` | two-stage comparator, NMOS input pair, cross-coupled load for hysteresis, res_high_po bias |
 | fujel_dis | `xschem/fujel_dis.sch` | g5v0d10v5 discharge switch sized by its saturation current |
 | fujel_seq | `rtl/fujel_seq.sv`, `flow/` | EN and RST_N synchronisers, asynchronous power-down, one counter for the settle count and the divider hold, READY; placed and routed on sky130hd by `flow/seqflow.sh` |
@@ -172,11 +180,20 @@ Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scr
 | command | what it does |
 |---|---|
 | `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), outside CI |
+| `make crossings` | each block's shortest bench and the macro's open-loop current at the crossings of the ranges (sweeps/crossings.toml), a sweep outside CI whose results the datasheet records |
 | `make figures` | the layout picture and the datasheet's curves, from the last whole run of `make test` |
-| `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run signoff/fujel_pump.toml` (the pump core alone) and `signoff run signoff/fujel.toml`, and prints `signoff/pending` |
+| `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run` of each configuration in `signoff/` (`fujel_pump.toml`, the pump core alone; `fujel.toml`, the macro; `fujel_margin.toml`, the open-loop margin at low passives), and prints `signoff/pending` |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. The last line of
+`.ci/run` installs the Debian packages it uses and calls `make test`.
+
+The crossings of the ranges (slow transistors with low passives, fast ones cold, and so on) are a
+recorded sweep, not a configuration that CI runs: `sweeps/crossings.toml` takes every block's
+shortest bench and the macro's open-loop current to five crossings in about 5 minutes on 8 cores,
+which CI's 25 minutes do not leave room for, and its cycle runs take about 6 minutes each. The
+datasheet records the sweep with the tree that made it. The one crossing row that gates is the
+open-loop target of 40 uA at 1.62 V and -40 C with low passives, for slow and for fast
+transistors: it is the row `open_loop_low_passives` of `signoff/fujel_margin.toml`, which CI runs
+whole. The last line of
 `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every row not met and every part not built
 yet, each with its reason.
@@ -185,15 +202,17 @@ One cycle run took 4 min 3 s at ss with 20 uA by itself (`signoff sim signoff/fu
 --corner ss --at iload=20e-6 --samples 0 -j 1`, pump core extracted, tree of d1507fe), within the 5
 minutes aimed at. The deck's largest step is 0.3 ns, and below it the truncation error sets the
 step. Its figures agree with runs at 0.1 and 0.05 ns to 1% of each row's limit window (see the note
-on the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of a576818,
-with eight side by side, each of the 17 cycle runs took 3.9 to 5.6 minutes and each clkphase run,
-now on the pump, about 2.1 minutes. The rows took 16.2 minutes and the three planted faults 4.0
-minutes.
+on the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of the
+`.ci/run` of 77d4b2a, with eight side by side, each of the 17 cycle runs took 4.1 to 5.9 minutes,
+each clkphase run 2.1 to 2.3 minutes, each of the 20 iopen runs 1.1 to 1.8 minutes, each pdstop
+run 3.2 minutes and each model bench 1.7 to 2.1 minutes. The rows took 16.7 minutes and the three
+planted faults 4.2 minutes. `signoff run signoff/fujel_margin.toml` took 69 s for its two iopen
+runs, and `make crossings` 4 minutes 40 s on 8 cores.
 
-The whole `.ci/run` of 78256c1 took 22.5 minutes on a clean clone with an empty HOME on 8 cores
-(the set-up, the layout, the measurement tests and both configurations). It ended SIGNOFF PASS
-for fujel_pump and SIGNOFF OPEN for fujel, with pw_forward the only open row, caught all four
-planted faults, and gave every figure of the run of a576818 again.
+The whole `.ci/run` of 77d4b2a took 23.8 minutes (1,429 s) on a clean clone with an empty HOME on
+8 cores (the set-up, the layout, the measurement tests and the three configurations). It ended
+SIGNOFF PASS for fujel_pump and fujel_margin and SIGNOFF OPEN for fujel, with pw_forward the only
+open row, and caught all four planted faults. pytest gave 44 passed and 2 listed expected failures.
 
 ## Listed misses
 

@@ -81,9 +81,9 @@ The bench prints wake_err_pct, both wake-up times, the model's mean VOUT from 5 
 parameter. Any failed run, missing figure or unreadable value ends it with a non-zero exit.
 
 Results of `signoff sim signoff/fujel.toml model --corner tt,ss,ff --samples 0 -j 3` on the tree
-of the commit that brought the 4.6 MOhm divider and the resized pump (with the note on the
-open-loop current at low passives), the three corners side by side, with the pump core extracted and the other blocks from
-their schematics. The run time is the longer of the two simulations that run side by side:
+of 77d4b2a, the three corners side by side, with the pump core extracted and the other blocks from
+their schematics; the model bench in the whole run of the `.ci/run` of 77d4b2a gave the same
+figures. The run time is the longer of the two simulations that run side by side in the first:
 
 | figure | tt | ss | ff |
 |---|---|---|---|

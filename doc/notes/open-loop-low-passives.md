@@ -57,7 +57,10 @@ than the committed circuit's 1.02 V; 12/4 and Caux 9 gave 44.28 uA at 1.06 V, cl
   VOUT overshot to 5.31 V and the 4.6 MOhm took until 14 us to bring it down, so the mean of
   reg_window read 5.142 V (cycle at ss, 0 uA, whole run on the working tree with 22 units). With
   21 units the tap read 2.4% low and VOUT peaked at 5.26 V, with 20 units 1.4% low and 5.16 V
-  (cycle at ss, 0 uA, schematic divider). divdis gives the ratio 4.1414 at every corner.
+  (cycle at ss, 0 uA, schematic divider). divdis gives the ratio 4.1414 at every corner. In the
+  whole run of 77d4b2a (CI), with 20 units, reg_window reads 5.089 V at ss with no load: the worst
+  1 us window follows a skip burst that ends 0.18 V above the lower trip, because the divider alone
+  discharges VOUT, at about 50 mV/us, and a window no longer averages the sawtooth.
 - Pump: Mpass 16 um in four fingers, Caux 10 by 10 um, Cblnc 2 by 2 um and Maux 4 um in every
   stage. The shorter fingers let the deep n-well drop from 15.6 to 9.6 um in height, which removes
   about 30 fF of well capacitance from each node in the extraction. Mpc4 grows to 24 um for the
@@ -72,10 +75,20 @@ Extracted core, iopen, nominal, on the working tree that became the commit of th
 | deep n-well 10.6 um high, Mpass 20/4 | 40.29 | 42.47 | 53.42 |
 | deep n-well 9.6 um high, Mpass 16/4, Cblnc 2 | 41.24 | 42.57 | 53.83 |
 
-The last row is the design committed. The figures of record are those of the whole runs named in
-the README and the datasheet.
+The last row is the design committed in 77d4b2a; its CI run gives the same 41.24 and 42.57 uA
+(signoff/fujel_margin.toml) and 53.68 to 53.92 uA over the 20 samples at ss.
 
 The extracted netlist carries Magic's linear estimate of each well's capacitance (its deep n-well
 to the substrate, 120 aF/um^2) and the simulation adds the kit's junction diodes from
 spice/fujel_pump_wells.spice, so the well capacitance is counted twice. That is pessimistic and
 was left so.
+
+## Side effects
+
+- With no load only the divider discharges VOUT, so the skip intervals are about four times as long.
+  In them n4 and g4 sink through Rbleed4 to about 2.5 V, and when the clock restarts p1 lifts n5 to
+  6.75 V first: Maux4's gate-source reaches 4.03 V at ff with no load, against 3.38 V before
+  (whole run on the working tree with 22 lower units), inside the 4.8 V target and the 5.5 V
+  limit.
+- The supply current in regulation at 10 uA fell from 157.8 to 130.1 uA at tt, because the pump
+  carries five times the divider's current and the divider draws a quarter of what it did.
