@@ -149,7 +149,7 @@ gates with holding devices, so none of its nodes is ever left floating.
 | clkphase | clock generator driving the extracted pump core with its well junctions, VOUT held at 5.0 V, gated and stopped clocks | overlap_ns, boost_margin_ns, rest_max_v, pulses_after_trip, idd_drive_ua, idd_stop_ua |
 | comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
 | divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
-| pump | pump with bench-made phases | iout_ua and start-up |
+| pump | pump with bench-made phases, which start 640 ns after the supply, in the macro's own order; one copy held at 5.0 V, one starting from 0 V into 20 pF and 20 uA, one in power-down | iout_ua, boosted drive, stress, start-up and deep n-well forward voltage |
 | seqbench | sequencer RTL and its own Yosys netlist on sky130_fd_sc_hd, with the CLK pin gate, around the real-number model, self-checking, in Icarus | failures, cells |
 | seqreset | sequencer RTL held in reset from X with CLK running and stopped, EN low and high, in Icarus | unknown_outputs, reset_value_errors, gate_edges_in_reset |
 | seqflow | the kit's stock OpenROAD flow on sky130hd at 40 ns, then OpenSTA on the routed netlist at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | route_violations, antenna_nets, setup and hold slacks, leakage_ff_ua, cells, area_um2 |
