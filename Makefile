@@ -4,10 +4,10 @@ endif
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis
+CELLS := fujel_clkgen fujel_pump fujel_div fujel_comp fujel_dis fujel_npump fujel_ndiv fujel_ncomp fujel_nshift fujel_ndis
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 
-.PHONY: all setup netlists seq layout wells figures crossings cycle test clean
+.PHONY: all setup netlists seq layout wells figures crossings cycle neg test clean
 
 all: netlists seq
 
@@ -91,6 +91,10 @@ $(SETUP): requirements.txt
 cycle: setup netlists seq
 	signoff sim signoff/fujel.toml cycle --corner tt
 
+# the negative-output variant's cycle at the typical corner
+neg: setup netlists seq
+	signoff sim signoff/fujel_neg.toml ncycle --corner tt --at iload=10e-6 --samples 0
+
 # each block's shortest bench and the macro's open-loop current at the crossings of the ranges, a
 # recorded sweep outside CI (sweeps/crossings.toml)
 CROSSING_BENCHES := clkphase comp divdis pump iopen
@@ -99,10 +103,12 @@ crossings: setup netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc) --out $(BUILD)/crossings
 
 # measurement tests, then the whole sign-off of each configuration in signoff/; only SIGNOFF PASS is
-# signed off
+# signed off. fujel_margin's two runs go beside fujel_neg, whose log follows; its own is printed after.
 test: setup netlists seq layout wells
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/fujel_pump.toml || status=$$?; \
 	  signoff run signoff/fujel.toml || status=$$?; \
-	  signoff run signoff/fujel_margin.toml || status=$$?; \
+	  mkdir -p $(BUILD); signoff run signoff/fujel_margin.toml -j 2 > $(BUILD)/fujel_margin.log 2>&1 & margin=$$!; \
+	  signoff run signoff/fujel_neg.toml || status=$$?; \
+	  wait $$margin || status=$$?; cat $(BUILD)/fujel_margin.log; \
 	  echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

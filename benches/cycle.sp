@@ -1,4 +1,5 @@
 fujel whole-macro cycle: wake-up, regulation, short power-downs, power-down
+.include ../spice/fujel_glue.spice
 .include ../spice/fujel.spice
 
 .param iload=10u

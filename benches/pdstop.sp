@@ -1,4 +1,5 @@
 fujel power-down with the clock stopped as EN falls
+.include ../spice/fujel_glue.spice
 .include ../spice/fujel.spice
 
 .param iload=0

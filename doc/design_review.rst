@@ -320,13 +320,20 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
      - A divider of several megaohm for the negative variant reports VNEG two or three pump
        periods late.
      - high
-     - Not built yet: MIM capacitors across both legs in the inverse ratio.
-     - ``fujel_neg`` in ``signoff/pending``
+     - MIM capacitors across both legs in the inverse ratio: 24 units of 5 by 5 um from the tap to
+       VNEG and 57 across the upper leg, 3 units short of the inverse ratio for the poly's own
+       capacitance. The upper one sits across the leg rather than on VSS, because on VSS it held
+       the tap at 0 V for microseconds after the switch closed at each wake-up, and the comparator
+       tripped early (note on the negative divider).
+     - ``transfers_after_trip`` (ncycle, 0 and 10 uA, every corner) and ``ndiv_trip`` (ndiv,
+       every corner); the ndiv bench also prints the tap's lag on a ramp and its settling after a
+       step
    * - N2
      - A 4.2 MOhm divider draws 1.14 to 1.18 uA from VREF at ff.
      - high
-     - Not built yet: 5.3 MOhm or more in all.
-     - ``fujel_neg`` in ``signoff/pending``
+     - 5.6 MOhm in all, 10 and 25 segments of 160 um.
+     - ``ndiv_vref_current`` (ndiv, VNEG held at -3.3 V, every corner) and ``vref_current``
+       (ncycle, the regulation window, 0 and 10 uA, every corner)
    * - N3
      - A stronger well switch cannot close stress_lv, because Cmid's charge ends on the lower node
        whichever way it goes.
@@ -338,11 +345,14 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
      - The weak end switch of the negative pump is the one at VSS, whose auxiliary gate does not
        swing.
      - medium
-     - Not built yet: a small pumped gate node as fujel's n5.
-     - ``fujel_neg`` in ``signoff/pending``
+     - The switch at VSS has its auxiliary gate on n4, pumped by p2 through 10 by 10 um and reset to
+       VSS by Mfol3 during each boost, the phases swapped against fujel's n5. The switch at VNEG
+       is fujel's stage 0.
+     - ``open_loop`` (niopen, ss, 20 samples), ``wake`` and ``reg_window`` (ncycle, every corner)
    * - N5
      - The second macro and the drawn blocks would take CI near 38 minutes.
      - medium
-     - Not built yet: short variant benches, shared runs and mismatch on the regulation part
-       alone.
+     - The variant's cycle deck is 11.1 us, the mismatch samples and the 5 uA rows run a 3.4 us
+       regulation deck (nreg), the open-loop deck is 1.5 us, and rows share runs at 0 and
+       10 uA.
      - The CI time recorded in the README at each landing

@@ -2,6 +2,7 @@ fujel model bench: whole-macro wake-up on transistors
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include fujel_glue.spice
 .include fujel.spice
 
 .param iload=20u t_en=0.5u t_edge=200p

@@ -22,7 +22,7 @@ module fujel_seq_reset_lane #(
   logic clk_en, dis_on, div_en, comp_en, ready, busy;
   logic clock_on;
 
-  // pin gate of spice/fujel.spice: open while RST_N and (EN or busy), output resting high
+  // pin gate of spice/fujel_glue.spice: open while RST_N and (EN or busy), output resting high
   logic gate_open;
   assign gate_open = rst_n & (en | busy);
 

@@ -197,6 +197,29 @@ def test_pwell_forward_without_a_well_fails(wells):
         found(worst)
 
 
+
+@pytest.fixture(scope="module")
+def substrate(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("substrate")
+    deck = simulate("substrate_forward.cir", folder)
+    return read_raw(folder / "case.raw", deck_stop_time(deck)), read_listing((folder / "case.lst").read_text())
+
+
+def test_substrate_forward_of_negative_diffusions(substrate):
+    waves, devices = substrate
+    assert {device.name.split(".")[1]: device.channel for device in devices} == {"xsub": "n", "xwell": "n", "xlvn": "n", "xlvp": "p"}
+    for order in (devices, devices[::-1]):
+        worst = stress(order, waves)["sub_fwd_max_v"]
+        assert worst.value == pytest.approx(0.4, abs=1e-3)
+        assert worst.device.startswith("m.xsub.")
+        assert 1.1e-6 <= worst.time <= 2.0e-6
+
+    # the 1.8 V NMOS counts, the PMOS and the NMOS in its own p-well do not
+    worst = stress(instances(devices, "xlvn", "xlvp", "xwell"), waves)["sub_fwd_max_v"]
+    assert worst.value == pytest.approx(0.25, abs=1e-3)
+    assert worst.device.startswith("m.xlvn.")
+    assert stress(instances(devices, "xwell"), waves)["sub_fwd_max_v"].device == ""
+
 def test_pwell_forward_missing_well_fails(wells):
     waves, devices = wells
     unsaved = Waves(waves.time, {key: index for key, index in waves.columns.items() if key != "v(pw_a)"}, waves.data)
@@ -230,6 +253,12 @@ def test_mean_of_known_ramp():
     assert mean_between(time, ramp, 0.0, 1.0e-6) == pytest.approx(4.5, abs=1e-9)
     with pytest.raises(MeasureError):
         window_means(time, ramp, 1e-6, 3e-6, 1e-6, 0.1e-6)
+    # a span of one width whose difference rounds short of it still gives its one window
+    low, high = 0.7e-6, 17 * 0.1e-6
+    assert high - low < 1e-6
+    assert window_means(time, ramp, low, high, 1e-6, 0.05e-6) == [(low, pytest.approx(5.2, abs=1e-9))]
+    with pytest.raises(MeasureError):
+        window_means(time, ramp, low, 1.6e-6, 1e-6, 0.05e-6)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: spicelib 1.6.4 get_axis() refuses ngspice's axis of type 'time'")
@@ -529,3 +558,26 @@ def test_post_fails_on_cut_or_short_raw(tmp_path):
     done, figures = run_post(folder)
     assert done.returncode != 0 and not figures
     assert "short of the deck's stop time" in done.stdout
+
+
+def test_trips_counted_in_the_pumping_direction():
+    import cycle_post
+
+    time = np.linspace(0, 10e-6, 10001)
+    # a negative output that passes -3.0 V falling at 2 us and 6 us, and wobbles by 2 mV at 4 us
+    output = np.interp(time, [0, 2e-6, 3e-6, 4e-6, 4.1e-6, 5e-6, 6e-6, 7e-6, 10e-6],
+                       [0.0, -3.0, -3.05, -2.999, -3.001, -2.9, -3.0, -3.1, -2.95])
+    trips = cycle_post.trip_times(time, output, -3.0, True, 0.005)
+    assert trips == pytest.approx([2e-6, 6e-6], abs=2e-9)
+    # the same waveform mirrored above ground trips rising at the same times
+    assert cycle_post.trip_times(time, -output, 3.0, False, 0.005) == pytest.approx(trips, abs=2e-9)
+
+
+def test_transfers_after_trip_stop_at_a_pause():
+    import cycle_post
+
+    rises = np.array([10, 50, 90, 130, 300, 340]) * 1e-9
+    # the train after a trip at 45 ns holds 50, 90 and 130 ns, then pauses for longer than 60 ns
+    assert cycle_post.transfers_after([45e-9], rises, 40e-9) == [3]
+    # a trip long before the next rise counts none, and one after the last rise counts none
+    assert cycle_post.transfers_after([200e-9, 400e-9], rises, 40e-9) == [0, 0]

@@ -116,6 +116,16 @@ class Waves:
             self.cache[key] = trace
         return self.cache[key]
 
+    def current(self, source):
+        """A voltage source's branch current, positive into its plus terminal as ngspice gives it."""
+        column = self.columns.get(f"i({source.lower()})")
+        if column is None:
+            raise MeasureError(f"current of {source} is not in the raw file; save it")
+        trace = np.ascontiguousarray(self.data[:, column])
+        if not np.all(np.isfinite(trace)):
+            raise MeasureError(f"current of {source} is not finite")
+        return trace
+
 
 def _header(path):
     """Variable names, point count and data offset of an ngspice binary raw file with one real plot."""
@@ -159,7 +169,7 @@ def read_raw(path, stop_time):
         raise MeasureError(f"{path}: time does not increase")
     if time[-1] < stop_time * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {time[-1]:.6g} s, short of the deck's stop time {stop_time:.6g} s")
-    return Waves(time, {name.lower(): index for index, name in enumerate(names) if name.lower().startswith("v(")}, data)
+    return Waves(time, {name.lower(): index for index, name in enumerate(names) if name.lower().startswith(("v(", "i("))}, data)
 
 
 # expanded listing
@@ -169,6 +179,7 @@ class Device:
     name: str
     kind: str  # "hv_nmos", "hv_pmos", "lv_mos", "dnw_diode"
     nodes: list
+    channel: str = ""  # "n" or "p" for a MOS
 
 
 MOS_CLASSES = [
@@ -202,7 +213,12 @@ def read_listing(text):
             raise MeasureError(f"device {name} ({leaf}) is of no known class")
         if len(rest) < count + 1:
             raise MeasureError(f"device {name} has too few nodes")
-        devices.append(Device(name, kind, rest[:count]))
+        channel = ""
+        if name[0] == "m":
+            channel = "n" if "nfet" in leaf or "nfet" in model else "p" if "pfet" in leaf or "pfet" in model else ""
+            if not channel:
+                raise MeasureError(f"device {name} ({leaf}) is neither an nfet nor a pfet")
+        devices.append(Device(name, kind, rest[:count], channel))
     if not devices:
         raise MeasureError("the listing holds no device")
     return devices
@@ -210,7 +226,7 @@ def read_listing(text):
 
 # figures
 
-STRESS_FIGURES = ("vgs_5v_max_v", "vgb_5v_max_v", "vds_5v_max_v", "v_lv_max_v", "dnw_fwd_max_v", "pw_fwd_max_v")
+STRESS_FIGURES = ("vgs_5v_max_v", "vgb_5v_max_v", "vds_5v_max_v", "v_lv_max_v", "dnw_fwd_max_v", "pw_fwd_max_v", "sub_fwd_max_v")
 # a circuit without deep n-wells has no diode for its figure
 OPTIONAL_FIGURES = ("dnw_fwd_max_v",)
 GROUND = ("0", "gnd")
@@ -233,7 +249,9 @@ def stress(devices, waves):
     """Peak stresses over the whole run. The source of a MOS is its lower diffusion (NMOS) or higher (PMOS) at each instant.
 
     pw_fwd_max_v is the forward voltage of a 5 V NMOS's bulk over its lower diffusion, taken for every
-    such NMOS whose bulk is not ground and so is an isolated p-well. A junction that never conducts reads 0 V."""
+    such NMOS whose bulk is not ground and so is an isolated p-well. sub_fwd_max_v is the substrate's forward
+    voltage over the lower diffusion of every NMOS whose bulk is ground, which matters once a node goes below
+    ground. A junction that never conducts reads 0 V."""
     worst = {name: Worst() for name in STRESS_FIGURES}
     for device in devices:
         volts = [waves.voltage(node) for node in device.nodes]
@@ -249,6 +267,9 @@ def stress(devices, waves):
         elif device.kind == "lv_mos":
             stack = np.vstack(volts)
             worst["v_lv_max_v"].take(stack.max(axis=0) - stack.min(axis=0), device.name, waves.time)
+        if device.channel == "n" and device.nodes[3].lower() in GROUND:
+            lower = np.minimum(volts[0], volts[2])
+            worst["sub_fwd_max_v"].take(np.maximum(-lower, 0.0), device.name, waves.time)
         elif device.kind == "dnw_diode":
             # a junction that never conducts forward reads 0 V, not its reverse bias
             anode, cathode = volts
@@ -264,15 +285,24 @@ def found(worst):
     return {name: figure for name, figure in worst.items() if figure.device}
 
 
+def print_stress(worst):
+    """Each figure of found() as a name = value line, with the device, well and time of its peak."""
+    for name, figure in worst.items():
+        well = f" in well {figure.node}" if figure.node else ""
+        print(f"{name} = {figure.value:.4f}")
+        print(f"worst {name}: {figure.device}{well} at {figure.time * 1e6:.4f} us")
+
+
 def window_means(time, values, start, end, width, step):
     """Means over windows of the given width sliding from start to end, each by trapezoidal integration."""
-    if start < time[0] or end > time[-1] or end - start < width:
+    # a span of exactly one width may come out a rounding error short of it
+    if start < time[0] or end > time[-1] or end - start < width * (1 - 1e-9):
         raise MeasureError(f"windows from {start:g} to {end:g} s lie outside the run")
     means = []
     count = int(round((end - start - width) / step))
     for index in range(count + 1):
         low = start + index * step
-        means.append((low, mean_between(time, values, low, low + width)))
+        means.append((low, mean_between(time, values, low, min(low + width, end))))
     return means
 
 

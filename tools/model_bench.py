@@ -118,8 +118,9 @@ def main():
     blocks = Run("blocks", header, netlist, folder)
     pump = Run("pump_line", header, netlist, folder)
     wake = Run("wake", header, netlist, folder)
-    macro = (ROOT / "spice" / "fujel.spice").read_text().replace("$ROOT", str(ROOT))
-    (wake.folder / "fujel.spice").write_text(macro)
+    for name in ("fujel_glue.spice", "fujel.spice"):
+        macro = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+        (wake.folder / name).write_text(macro)
 
     # the blocks take a second; the pump line and the macro wake-up run side by side
     try:

@@ -1,7 +1,7 @@
 # Gated clock rising out of X in the reset test
 
 The reset test runs four copies of the sequencer side by side, each from X, with the CLK pin gate
-of `spice/fujel.spice` modelled by its logic function (open while RST_N and (EN or busy), output
+of `spice/fujel_glue.spice` modelled by its logic function (open while RST_N and (EN or busy), output
 resting high). In the first version the gate output was a continuous assignment and every input
 started at X. When RST_N was driven low at 1 ns, the sequencer clock went from X to 1, which
 Icarus takes as a rising edge. Every register was clocked once before its reset had acted, and

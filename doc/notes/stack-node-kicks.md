@@ -32,3 +32,17 @@ whole runs are in the README.
 - The first comparator fix only reordered the stack. It held nx in the short run, where `above`
   was low as EN fell, but in the run with the EN pulse `above` was high as comp_en fell and nx
   reached 2.151 V (2.144 V across MNP2). The 18 fF went in with it.
+
+## Enable stack node in fujel_neg
+
+The first whole run of fujel_neg on the schematic found the clock generator's enable stack node
+en_nm (between M3 on clk_en and M4 on above_b) 0.33 V below ground, 2.31 V across M3 at ff with
+10 uA (ncycle, scratch run c2). After the short EN pulse the comparator is enabled while VNEG is
+still below its trip, so `above` rises with clk_en already low and M4 turns off with the node
+floating. fujel's EN pulse meets the same order only when its comparator decides as fast, which it
+did not in the recorded runs. en_nm now carries 32 fF (4 by 4 um MIM, Cl6) to VSS, as clr_m does.
+
+The next whole runs of fujel_neg (ncycle at ff, schematic, scratch runs c6) found the input
+latch's stack node lo_p, between M9 on en_n and M10 on CLK, left 0.14 V above VDD with the clock
+gated and CLK running after the RST_N pulse, 2.14 V across M10. lo_p carries 8 fF (2 by 2 um MIM)
+to VDD, and lo_n, its counterpart between M11 and M12, 8 fF to VSS.
