@@ -284,7 +284,10 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
        junction conducts first. Sizes and three structures were tried (note on the pump well
        switches), and none meets the rule with the open-loop current and the deep n-well row.
      - ``pw_forward`` (cycle, 0 and 20 uA, every corner), listed in ``signoff/pending`` with its
-       figure
+       figure. In fujel_neg, whose deep n-wells sit on VDD, Cmid has no role left, and the same
+       row is met with Cmid and Cwell of 2 by 2 um and well switches of 40 um (``pw_forward`` of
+       ``signoff/fujel_neg.toml``, ncycle, 0 and 10 uA, every corner; note on the negative pump's
+       p-wells)
    * - L3
      - The stop timer output tl_b dips 0.12 V below ground when its reset NMOS discharges tl in
        0.5 ns, 2.102 V across xm44 at ff. Short benches at ff showed clr_m, nx, n2_b and

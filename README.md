@@ -94,6 +94,101 @@ The four planted faults were caught in the same run:
 | `tests/faults/pump_dnw_tie.patch` | the deep n-well of stage 2 drawn without its tie | the well-tie check `make wells` |
 | `tests/faults/seq_settle_skipped.patch` | the settle count skipped, so the pump clock starts with the bias | seq_bench (seqbench) |
 
+## fujel_neg, the negative-output variant
+
+fujel_neg holds the antenna switch's off-state gates and wells at -3.0 V, so that an RF swing of
+2.5 V peak can neither turn an off device on nor put more than 5.5 V across its gate. It is a
+second macro from fujel's blocks where they serve: the pin receivers, CLK pin gate and sequencer
+(`spice/fujel_glue.spice`, shared by both top cells), the clock generator unchanged, and fujel's
+charge-transfer stage in a three-stage chain of switched polarity. The chain's VSS end is its
+output and VNEG its input, so charge is taken out of VNEG, and every deep n-well sits on VDD. A
+5.6 MOhm divider from VREF to VNEG puts its tap at VSS for VNEG = -3.0 V, a comparator with a PMOS
+input pair compares the tap with VSS, and its `above` tells the sequencer and the clock generator
+that VNEG has reached regulation. In power-down a g5v0d10v5 NMOS in a p-well on VNEG takes VNEG
+to VSS, its gate driven by a level shifter between VDD and VNEG.
+
+```
+ CLK ─┐          ┌──────────────┐ p1 p2 b1 b2 ┌──────────────┐
+ EN ──┤ fujel_   │ fujel_clkgen ├────────────>│ fujel_npump  │ VSS end
+ RST_N┤ glue     └──────────────┘             │ 3 stages     │ VNEG end ──┬──> VNEG
+ READY┤ (seq)  clk_en ^     ^ above          └──────────────┘             │   20 pF and
+      │               │     │                                             │   load outside
+      │ div_en ┌──────┴─────┴┐ gate ┌────────────┐                        │
+      ├───────>│ fujel_nshift├─────>│ fujel_ndiv │<── VREF 1.2 V          │
+      │        └─────────────┘      │ 5.6 MOhm   │<───────────────────────┤
+      │                             └─────┬──────┘                        │
+      │ comp_en       ┌─────────────┐     │ vmid                          │
+      ├──────────────>│ fujel_ncomp │<────┘ (against VSS)                 │
+      │ dis_on ┌─────────────┐ gate ┌────────────┐                        │
+      └───────>│ fujel_nshift├─────>│ fujel_ndis ├────────────────────────┘
+               └─────────────┘      └────────────┘
+```
+
+| cell | source | function |
+|---|---|---|
+| fujel_neg | `spice/fujel_neg.spice` (hand-written) | top cell: fujel_glue, the clock generator, the pump with its well junctions, two level shifters, divider, comparator, discharge switch |
+| fujel_glue | `spice/fujel_glue.spice` (hand-written) | pin receivers, CLK pin gate and its enable, sequencer bridges and output cells, shared with fujel |
+| fujel_npump | `xschem/fujel_npump.sch` | three charge-transfer stages from VNEG to VSS with fujel's boosted gates and switched bulks, no precharge; the switch at VSS has its auxiliary gate on n4, pumped by p2 and reset to VSS during each boost; Cmid and Cwell 2 by 2 um and well switches of 40 um, because the deep n-wells are on VDD (note on the negative pump's p-wells); well junctions in `spice/fujel_npump_wells.spice` |
+| fujel_ndiv | `xschem/fujel_ndiv.sch` | res_high_po divider of 10 and 25 segments of 160 um, a pfet_g5v0d10v5 switch at VREF with its gate at VNEG when on, and MIM capacitors of 24 units from the tap to VNEG and 57 across the upper leg |
+| fujel_ncomp | `xschem/fujel_ncomp.sch` | two-stage comparator, PMOS input pair with its n-well on the tail, hysteresis by a steered current of 0.1 uA, current-limited enable |
+| fujel_nshift | `xschem/fujel_nshift.sch` | level shifter from VDD logic to VDD and VNEG levels, cross-coupled g5v0d10v5 NMOS on VNEG with PMOS keepers, no static current; one drives the divider's switch, one the discharge switch |
+| fujel_ndis | `xschem/fujel_ndis.sch` | g5v0d10v5 discharge NMOS in its own p-well on VNEG |
+
+### Results of fujel_neg
+
+The figures come from the whole `signoff run signoff/fujel_neg.toml` of @RUN@, every block from
+its schematic and the sequencer in Verilator. It ended SIGNOFF PASS, with every row met and the
+planted fault caught. The rows are those of the architecture's table for the variant, with its
+limits, and the project's own rows below them.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| function_tt, mean VNEG at 5 uA (regulation deck) | -3.15 to -2.85 V | -2.970 V | | | met |
+| reg_window, mean VNEG at 0 / 10 uA | -3.15 to -2.85 V | -3.050 / -2.984 V | -3.017 / -2.988 V | -3.033 / -3.015 V | met |
+| reg_window_mismatch, 10 samples at 5 uA | -3.15 to -2.85 V | -2.991 to -2.959 V | | | met |
+| wake, EN to VNEG first at -2.85 V, 10 uA | 10 us at most | 1.76 us | 2.33 us | 1.68 us | met |
+| open_loop, VNEG held at -3.0 V, 20 samples | 20 uA at least | | 32.69 to 33.33 uA | | met |
+| stress_vgs_5v / stress_vgb_5v, 0 and 10 uA | 5.5 V at most | 4.89 V | 4.69 V | 5.09 V | met |
+| stress_vds_5v | 6.0 V at most | 4.89 V | 4.69 V | 5.09 V | met |
+| stress_lv | 2.1 V at most | 1.912 V | 1.876 V | 2.096 V | met |
+| dnw_forward | 0.3 V at most | 0 V | 0.021 V | 0 V | met |
+| pw_forward, switched p-wells | 0.5 V at most | 0.458 V | 0.471 V | 0.356 V | met |
+| pd_current, CLK stopped with EN, with 0.5 uA for the sequencer | 2 uA at most | | | 0.50 uA | met |
+| pd_discharge, \|VNEG\| 2 us after EN falls, 0 uA | 100 mV at most | | 0.42 mV | 0.33 mV | met |
+| vref_current, mean over the regulation window | 1 uA at most | 0.789 uA | 0.711 uA | 0.863 uA | met |
+| iq_reg at 5 uA (regulation deck) | 200 uA at most | 85.4 uA | | | met |
+| ripple_stretch at 10 uA (stretch) | 150 mV at most | 101 mV | 146 mV | 144 mV | met at ff, where the row stands |
+| sub_forward, substrate over an NMOS diffusion (own) | 0.3 V at most | 0.182 V | 0.289 V | 0.132 V | met |
+| transfers_after_trip, p1 pulses after VNEG passes -3.0 V (own) | 2 at most | 1 | 1 | 1 | met |
+| pd_clock_stopped (own) | 100 mV at most | | 0.42 mV | 0.33 mV | met |
+| npump_dnw_forward, pump alone from its start (own) | 0.3 V at most | 0 V | 0 V | 0 V | met |
+| ndiv_trip, VNEG at which the tap crosses VSS (own) | -3.03 to -2.97 V | -2.9958 V | -2.9964 V | -2.9952 V | met |
+| ndiv_vref_current, VNEG held at -3.3 V (own) | 1 uA at most | 0.802 uA | 0.750 uA | 0.880 uA | met |
+| ncomp_decision, rising / falling (own) | 20 ns at most | 14.1 / 12.0 ns | 14.7 / 11.9 ns | 12.7 / 12.1 ns | met |
+| ncomp_startup (own) | 640 ns at most | 65.0 ns | 80.3 ns | 55.0 ns | met |
+| ndis_discharge, \|VNEG\| 2 us after the shifter's input rises (own) | 100 mV at most | 0.30 mV | 0.29 mV | 0.30 mV | met |
+
+Supply current in regulation is 38.4 and 117.3 uA at tt with no load and 10 uA, and
+`iref_peak_ua`, the largest 1 us mean of the current from VREF over a cycle run, is 2.8 to 3.2 uA:
+at each wake-up the divider's capacitors take about 3 pC from VREF as its switch closes, which the
+row's mean over the regulation window leaves out. The pump bench shows the p-wells 0.52 to 0.75 V
+forward at the first clock edges, which it starts 80 ns after the supply ramp. The macro starts its
+clock only after the sequencer's settle count, and its cycle runs, with three wake-ups each, are
+the ones the row judges (note on the negative pump's p-wells).
+
+The planted fault `tests/faults/npump_dnw_tie.patch` ties the deep n-well of stage 1 to its own
+input node n1, as fujel ties its inner stages. The substrate junction to that well then conducts
+as soon as n1 is pumped below ground, and ngspice stalls on the diode, so the pump bench gives no
+value at any corner and the row npump_dnw_forward fails: the fault is caught, by a run that cannot
+finish rather than by its figure.
+
+The cycle deck is 9.95 us: EN rises at 0.2 us, a 0.2 us EN pulse at 2.6 us, a one-period RST_N
+pulse at 3.6 us (during the wake-up that follows the EN pulse), the regulation windows from 6.4 to
+7.9 us, and EN falls at 7.9 us. The settled power-down current comes from the npdstop bench, where
+CLK stops with EN, because in the cycle deck the divider hold keeps the clock running for 4 us.
+The mismatch samples and the 5 uA rows run the regulation deck nreg (3.12 us, EN from the start).
+@TIMES@
+
 ## Pump core layout
 
 ![fujel_pump layout](doc/img/fujel_pump_layout.png)
@@ -124,7 +219,7 @@ in for a check that signoff cannot make and is listed in `signoff/pending`.
 
 | cell | source | function |
 |---|---|---|
-| fujel | `spice/fujel.spice` (hand-written) | top cell: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells, the five blocks |
+| fujel | `spice/fujel.spice` (hand-written) | top cell: fujel_glue (`spice/fujel_glue.spice`: pin receivers, the CLK pin gate and its enable, sequencer bridges and output cells) and the five blocks |
 | fujel_clkgen | `xschem/fujel_clkgen.sch` | input latch gated by clk_en and `above`, NOR latches with sense chains, main phases taken from the inverted latch outputs so that they overlap high at each swap, a run gate that rests every phase low, tapered drivers for p1, p2, b1, b2; the last stage of the p1 and p2 drivers and the first inverter of their sense chains are g5v0d10v5 devices, because the pump pushes the main phases past VDD |
 | fujel_pump | `xschem/fujel_pump.sch`, `layout/fujel_pump.tcl` | four charge-transfer stages with boosted gates, switched bulks, precharge diodes on n1 to n4, and an output switch whose auxiliary gate sits on a small pumped node n5; its well junctions are in `spice/fujel_pump_wells.spice` |
 | fujel_div | `xschem/fujel_div.sch` | res_high_po divider of 4.6 MOhm in 22 and 7 segments of 160 um, ratio 4.143, with MIM capacitors across its legs so that the tap follows VOUT at once, and a low-side g5v0d10v5 disconnect switch |
@@ -150,17 +245,30 @@ gates with holding devices, so none of its nodes is ever left floating.
 | comp | comparator with a standard-cell load | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns |
 | divdis | divider and discharge switch | ratio, isat_ua, vout_2us_mv |
 | pump | pump with bench-made phases, which start 640 ns after the supply, in the macro's own order; one copy held at 5.0 V, one starting from 0 V into 20 pF and 20 uA, one in power-down | iout_ua, boosted drive, stress, start-up and deep n-well forward voltage |
+| ncycle | fujel_neg, settled power-down, EN rises, a 0.2 us EN pulse, a one-period RST_N pulse during the wake-up that follows, regulation, EN falls, 20 pF and a load that cannot lift VNEG above ground | t_wake_us, vneg_mean_v, ripple_mv, idd_reg_ua, vneg_pd_mv, iref_ua, iref_peak_ua, transfers_after_trip, stress maxima, dnw_fwd_max_v, pw_fwd_max_v, sub_fwd_max_v |
+| nreg | fujel_neg, EN high from the start, the last microsecond of regulation | vneg_mean_v, idd_reg_ua and the cycle figures |
+| npdstop | fujel_neg, CLK stops as EN falls | vneg_pd_mv, idd_pd_ua |
+| niopen | clock generator, negative pump, divider on and discharge switch off, VNEG held at -3.0 V | iout_ua |
+| npump | clock generator and negative pump from a cold start into 20 pF and 10 uA | stress, well junctions, t_start_us |
+| ndiv | divider with VNEG held, ramped and stepped, and its switch opened and closed | vneg_trip_v, iref_ua, lag_mv, settle_ns, on_t95_us, switch stress |
+| ncomp | negative comparator with a standard-cell load, the mid-point stepped 20 mV about VSS | t_rise_ns, t_fall_ns, hyst_mv, t_enable_ns, idd_ua |
+| ndis | level shifter and discharge switch, VNEG held at 0 and -3.45 V and discharged from -3.0 V | shift_delay_ns, vneg_2us_mv, ileak_na, idd_static_na, stress |
 | seqbench | sequencer RTL and its own Yosys netlist on sky130_fd_sc_hd, with the CLK pin gate, around the real-number model, self-checking, in Icarus | failures, cells |
 | seqreset | sequencer RTL held in reset from X with CLK running and stopped, EN low and high, in Icarus | unknown_outputs, reset_value_errors, gate_edges_in_reset |
 | seqflow | the kit's stock OpenROAD flow on sky130hd at 40 ns, then OpenSTA on the routed netlist at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate | route_violations, antenna_nets, setup and hold slacks, leakage_ff_ua, cells, area_um2 |
 
 Stress, the p-well forward voltage, the regulation mean and the ripple are measured by
-`tools/cycle_post.py` from the raw file and ngspice's expanded listing. The source of a MOS is its
+`tools/cycle_post.py` from the raw file and ngspice's expanded listing, for VOUT and, with the
+sign turned, for VNEG. The source of a MOS is its
 lower diffusion (NMOS) or higher (PMOS) at each instant, a MOS or diode of no known class is an
 error, and a raw file that ends before the deck's stop time fails. `vout_mean_v` is the mean
 furthest from 5.0 V over 1 us windows sliding in 50 ns steps across the 4 us that end where EN
 falls. `pw_fwd_max_v` is the largest forward voltage of any isolated p-well over the lower diffusion
-of each g5v0d10v5 NMOS in it. Power-down current adds a fixed 0.5 uA for the sequencer, because
+of each g5v0d10v5 NMOS in it, and `sub_fwd_max_v` the largest forward voltage of the substrate over
+the lower diffusion of any NMOS whose bulk is ground (note on the substrate junctions). For VNEG
+the wake-up crossing falls, `transfers_after_trip` counts the p1 pulses in the train that follows
+each pass of VNEG through -3.0 V, and `iref_ua` is the current from VREF over the regulation
+window. Power-down current adds a fixed 0.5 uA for the sequencer, because
 Verilator draws no current.
 
 The clock-phase figures are measured by `tools/clkphase_post.py` on full-swing edges: a rising edge
@@ -180,9 +288,10 @@ Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scr
 | command | what it does |
 |---|---|
 | `make cycle` | installs the Python packages, builds the netlists and the sequencer library, and runs the cycle bench at the typical corner, printing its figures |
+| `make neg` | the same set-up and fujel_neg's cycle bench at the typical corner with 10 uA |
 | `make crossings` | each block's shortest bench and the macro's open-loop current at the crossings of the ranges (sweeps/crossings.toml), a sweep outside CI whose results the datasheet records |
 | `make figures` | the layout picture and the datasheet's curves, from the last whole run of `make test` |
-| `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run` of each configuration in `signoff/` (`fujel_pump.toml`, the pump core alone; `fujel.toml`, the macro; `fujel_margin.toml`, the open-loop margin at low passives), and prints `signoff/pending` |
+| `make test` | the same set-up and the pump core's layout with its well-tie check, then the measurement tests, the whole `signoff run` of each configuration in `signoff/` (`fujel_pump.toml`, the pump core alone; `fujel.toml`, the macro; `fujel_margin.toml`, the open-loop margin at low passives, beside `fujel_neg.toml`, the negative-output variant), and prints `signoff/pending` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 

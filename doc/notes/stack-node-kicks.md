@@ -40,7 +40,13 @@ en_nm (between M3 on clk_en and M4 on above_b) 0.33 V below ground, 2.31 V acros
 10 uA (ncycle, scratch run c2). After the short EN pulse the comparator is enabled while VNEG is
 still below its trip, so `above` rises with clk_en already low and M4 turns off with the node
 floating. fujel's EN pulse meets the same order only when its comparator decides as fast, which it
-did not in the recorded runs. en_nm now carries 32 fF (4 by 4 um MIM, Cl6) to VSS, as clr_m does.
+did not in the recorded runs. A capacitor of 32 fF (4 by 4 um MIM, Cl6) on en_nm holds it. To VSS,
+as clr_m's, it failed fujel's own stress_lv in the clean-clone CI run of dfdd5b6: as `above` fell
+at ff with 20 uA, en_n rose 0.12 V above VDD, 2.108 V across M12, because its pull-down through M3
+had the capacitor's charge to take first. From en_nm to en_n, the node rides with en_n in fujel and
+is held against the kick in fujel_neg. The cycle at ff with 20 uA then reads 2.094 V as before (the
+CLK pin gate at the RST_N pulse), and fujel_neg's ncycle at ff 2.096 V with it, as with 8 fF to VSS
+(scratch runs under build/dev/ck).
 
 The next whole runs of fujel_neg (ncycle at ff, schematic, scratch runs c6) found the input
 latch's stack node lo_p, between M9 on en_n and M10 on CLK, left 0.14 V above VDD with the clock
