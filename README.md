@@ -28,7 +28,7 @@ leakage and wakes in a few microseconds.
 ## Results
 
 The figures below come from the whole `signoff run` of `signoff/fujel.toml`,
-`signoff/fujel_pump.toml` and `signoff/fujel_margin.toml` in the `.ci/run` of 77d4b2a on a clean
+`signoff/fujel_pump.toml` and `signoff/fujel_margin.toml` in the `.ci/run` of 901130e on a clean
 clone, with the pump core simulated from its extracted layout (Magic, capacitance only), the other
 blocks from their schematics, and the sequencer in Verilator. The model rows compare the
 real-number model with the transistors, and the seq rows judge the sequencer's RTL, its Yosys
@@ -40,19 +40,19 @@ reason.
 |---|---|---|---|---|---|
 | function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.966 V | | | met |
 | reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 4.970 / 4.976 V | 5.089 / 4.976 V | 4.988 / 4.967 V | met |
-| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.936 to 4.985 V | | | met |
+| reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.938 to 5.026 V | | | met |
 | wake at 20 uA | 10 us at most | 1.98 us | 2.27 us | 1.86 us | met |
-| open_loop, 20 samples | 35 uA at least | | 53.68 to 53.92 uA | | met |
+| open_loop, 20 samples | 35 uA at least | | 53.73 to 53.95 uA | | met |
 | open_loop_low_passives, 1.62 V, -40 C, low passives, slow / fast transistors, `signoff/fujel_margin.toml` (own) | 40 uA at least | | 41.24 uA (ss_passives_low) | 42.57 uA (ff_cold_low) | met |
 | stress_vgs_5v, 0 and 20 uA | 5.5 V at most | 3.48 V | 3.38 V | 3.64 V | met |
 | stress_vgb_5v | 5.5 V at most | 3.58 V | 3.38 V | 3.87 V | met |
 | stress_vds_5v | 6.0 V at most | 5.18 V | 5.18 V | 5.15 V | met |
-| stress_lv | 2.1 V at most | 1.944 V | 1.805 V | 2.094 V | met |
+| stress_lv | 2.1 V at most | 1.944 V | 1.804 V | 2.094 V | met |
 | pd_current (with 0.5 uA for the sequencer), 0 uA | 2 uA at most | 0.57 uA | 0.56 uA | 0.58 uA | met |
 | pd_discharge, VOUT 2 us after EN falls, 0 uA | 100 mV at most | 0.064 mV | 0.040 mV | 0.059 mV | met |
-| iq_reg at 10 uA | 400 uA at most | 131.0 uA | | | met |
-| iq_stretch at 10 uA (stretch) | 250 uA at most | 131.0 uA | | | met |
-| ripple_stretch at 20 uA (stretch) | 250 mV at most | 242 mV | 253 mV | 204 mV | met at ff, where the row stands |
+| iq_reg at 10 uA | 400 uA at most | 131.1 uA | | | met |
+| iq_stretch at 10 uA (stretch) | 250 uA at most | 131.1 uA | | | met |
+| ripple_stretch at 20 uA (stretch) | 250 mV at most | 242 mV | 254 mV | 203 mV | met at ff, where the row stands |
 | dnw_forward, 0 and 20 uA (own) | 0.3 V at most | 0.032 V | 0.029 V | 0.040 V | met |
 | pw_forward, switched p-wells, 0 and 20 uA (own) | 0.5 V at most | 0.836 V | 0.902 V | 0.761 V | open, listed in `signoff/pending` |
 | pd_clock_stopped, CLK stops with EN (own) | 100 mV at most | | 0.052 mV | 0.056 mV | met |
@@ -64,7 +64,7 @@ reason.
 | comp_decision, rising / falling (own) | 20 ns at most | 7.1 / 7.0 ns | 8.1 / 8.5 ns | 5.1 / 4.9 ns | met |
 | comp_startup (own) | 640 ns at most | 14.8 ns | 19.3 ns | 11.7 ns | met |
 | pump_open_loop, pump core alone, `signoff/fujel_pump.toml` (own) | 35 uA at least | 68.01 uA | 55.80 uA | 75.04 uA | met on the extracted core |
-| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 2.58% | 4.96% | 0.44% | met |
+| model_wake, model's wake-up against the transistors' at 20 uA | 15% at most | 2.60% | 4.96% | 0.45% | met |
 | div_ratio, divider at 5.0 V (own) | 4.10 to 4.19 | 4.1414 | 4.1414 | 4.1414 | met |
 | seq_bench, failures on the RTL and on its netlist | 0 | 0 | | | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -136,29 +136,29 @@ to VSS, its gate driven by a level shifter between VDD and VNEG.
 
 ### Results of fujel_neg
 
-The figures come from the whole `signoff run signoff/fujel_neg.toml` of @RUN@, every block from
-its schematic and the sequencer in Verilator. It ended SIGNOFF PASS, with every row met and the
-planted fault caught. The rows are those of the architecture's table for the variant, with its
+The figures come from the whole `signoff run signoff/fujel_neg.toml` in the `.ci/run` of 901130e
+on a clean clone, every block from its schematic and the sequencer in Verilator. It ended SIGNOFF
+PASS, with every row met and the planted fault caught. The rows are those of the architecture's table for the variant, with its
 limits, and the project's own rows below them.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | function_tt, mean VNEG at 5 uA (regulation deck) | -3.15 to -2.85 V | -2.970 V | | | met |
-| reg_window, mean VNEG at 0 / 10 uA | -3.15 to -2.85 V | -3.050 / -2.984 V | -3.017 / -2.988 V | -3.033 / -3.015 V | met |
-| reg_window_mismatch, 10 samples at 5 uA | -3.15 to -2.85 V | -2.991 to -2.959 V | | | met |
+| reg_window, mean VNEG at 0 / 10 uA | -3.15 to -2.85 V | -3.050 / -2.984 V | -3.018 / -2.989 V | -3.033 / -3.015 V | met |
+| reg_window_mismatch, 10 samples at 5 uA | -3.15 to -2.85 V | -2.991 to -2.960 V | | | met |
 | wake, EN to VNEG first at -2.85 V, 10 uA | 10 us at most | 1.76 us | 2.33 us | 1.68 us | met |
 | open_loop, VNEG held at -3.0 V, 20 samples | 20 uA at least | | 32.69 to 33.33 uA | | met |
-| stress_vgs_5v / stress_vgb_5v, 0 and 10 uA | 5.5 V at most | 4.89 V | 4.69 V | 5.09 V | met |
-| stress_vds_5v | 6.0 V at most | 4.89 V | 4.69 V | 5.09 V | met |
-| stress_lv | 2.1 V at most | 1.912 V | 1.876 V | 2.096 V | met |
+| stress_vgs_5v / stress_vgb_5v, 0 and 10 uA | 5.5 V at most | 4.89 V | 4.69 V | 5.07 V | met |
+| stress_vds_5v | 6.0 V at most | 4.89 V | 4.69 V | 5.07 V | met |
+| stress_lv | 2.1 V at most | 1.912 V | 1.877 V | 2.096 V | met |
 | dnw_forward | 0.3 V at most | 0 V | 0.021 V | 0 V | met |
-| pw_forward, switched p-wells | 0.5 V at most | 0.458 V | 0.471 V | 0.356 V | met |
+| pw_forward, switched p-wells | 0.5 V at most | 0.458 V | 0.471 V | 0.352 V | met |
 | pd_current, CLK stopped with EN, with 0.5 uA for the sequencer | 2 uA at most | | | 0.50 uA | met |
 | pd_discharge, \|VNEG\| 2 us after EN falls, 0 uA | 100 mV at most | | 0.42 mV | 0.33 mV | met |
-| vref_current, mean over the regulation window | 1 uA at most | 0.789 uA | 0.711 uA | 0.863 uA | met |
+| vref_current, mean over the regulation window | 1 uA at most | 0.789 uA | 0.711 uA | 0.827 uA | met |
 | iq_reg at 5 uA (regulation deck) | 200 uA at most | 85.4 uA | | | met |
 | ripple_stretch at 10 uA (stretch) | 150 mV at most | 101 mV | 146 mV | 144 mV | met at ff, where the row stands |
-| sub_forward, substrate over an NMOS diffusion (own) | 0.3 V at most | 0.182 V | 0.289 V | 0.132 V | met |
+| sub_forward, substrate over an NMOS diffusion (own) | 0.3 V at most | 0.182 V | 0.288 V | 0.132 V | met |
 | transfers_after_trip, p1 pulses after VNEG passes -3.0 V (own) | 2 at most | 1 | 1 | 1 | met |
 | pd_clock_stopped (own) | 100 mV at most | | 0.42 mV | 0.33 mV | met |
 | npump_dnw_forward, pump alone from its start (own) | 0.3 V at most | 0 V | 0 V | 0 V | met |
@@ -168,7 +168,7 @@ limits, and the project's own rows below them.
 | ncomp_startup (own) | 640 ns at most | 65.0 ns | 80.3 ns | 55.0 ns | met |
 | ndis_discharge, \|VNEG\| 2 us after the shifter's input rises (own) | 100 mV at most | 0.30 mV | 0.29 mV | 0.30 mV | met |
 
-Supply current in regulation is 38.4 and 117.3 uA at tt with no load and 10 uA, and
+Supply current in regulation is 38.4 and 119.0 uA at tt with no load and 10 uA, and
 `iref_peak_ua`, the largest 1 us mean of the current from VREF over a cycle run, is 2.8 to 3.2 uA:
 at each wake-up the divider's capacitors take about 3 pC from VREF as its switch closes, which the
 row's mean over the regulation window leaves out. The pump bench shows the p-wells 0.52 to 0.75 V
@@ -187,7 +187,11 @@ pulse at 3.6 us (during the wake-up that follows the EN pulse), the regulation w
 7.9 us, and EN falls at 7.9 us. The settled power-down current comes from the npdstop bench, where
 CLK stops with EN, because in the cycle deck the divider hold keeps the clock running for 4 us.
 The mismatch samples and the 5 uA rows run the regulation deck nreg (3.12 us, EN from the start).
-@TIMES@
+In that run, with eight side by side, each of the 6 ncycle runs took 2.7 to 3.5 minutes, each of
+the 11 nreg runs 59 to 80 s, each of the 20 niopen runs 31 to 39 s, each npdstop run 2.1 to
+2.3 minutes, each npump run 40 to 43 s, and the ndiv, ncomp and ndis runs 14 s at most. The rows
+took 369 s, with fujel_margin's two runs beside them, and the planted fault 61 s, because its pump
+runs stop at their one-minute time-out.
 
 ## Pump core layout
 
@@ -199,7 +203,7 @@ n-well with its two p-wells and tap rings, the bleed resistor and precharge diod
 substrate below, and the MIM capacitors above, with the four clock phases on metal 5 rails
 between the small capacitors and the pump capacitor. The picture is drawn from the GDS by
 `tools/layout_png.py` (`make figures`). The figures are those of the pump's own run in the
-`.ci/run` of 77d4b2a, where the deep n-wells are 9.6 um high and the transfer switches have four
+`.ci/run` of 901130e, where the deep n-wells are 9.6 um high and the transfer switches have four
 4 um fingers.
 
 | figure | value |
@@ -298,7 +302,7 @@ Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scr
 The crossings of the ranges (slow transistors with low passives, fast ones cold, and so on) are a
 recorded sweep, not a configuration that CI runs: `sweeps/crossings.toml` takes every block's
 shortest bench and the macro's open-loop current to five crossings in about 5 minutes on 8 cores,
-which CI's 25 minutes do not leave room for, and its cycle runs take about 6 minutes each. The
+which CI's 30 minutes do not leave room for, and its cycle runs take about 6 minutes each. The
 datasheet records the sweep with the tree that made it. The one crossing row that gates is the
 open-loop target of 40 uA at 1.62 V and -40 C with low passives, for slow and for fast
 transistors: it is the row `open_loop_low_passives` of `signoff/fujel_margin.toml`, which CI runs
@@ -312,16 +316,18 @@ One cycle run took 4 min 3 s at ss with 20 uA by itself (`signoff sim signoff/fu
 minutes aimed at. The deck's largest step is 0.3 ns, and below it the truncation error sets the
 step. Its figures agree with runs at 0.1 and 0.05 ns to 1% of each row's limit window (see the note
 on the largest step of the cycle deck). In the whole `signoff run signoff/fujel.toml` of the
-`.ci/run` of 77d4b2a, with eight side by side, each of the 17 cycle runs took 4.1 to 5.9 minutes,
-each clkphase run 2.1 to 2.3 minutes, each of the 20 iopen runs 1.1 to 1.8 minutes, each pdstop
-run 3.2 minutes and each model bench 1.7 to 2.1 minutes. The rows took 16.7 minutes and the three
-planted faults 4.2 minutes. `signoff run signoff/fujel_margin.toml` took 69 s for its two iopen
-runs, and `make crossings` 4 minutes 40 s on 8 cores.
+`.ci/run` of 901130e, with eight side by side, each of the 17 cycle runs took 3.6 to 5.4 minutes,
+each clkphase run 2.1 to 2.3 minutes, each of the 20 iopen runs 1.1 to 1.5 minutes, each pdstop
+run 2.8 minutes and each model bench 1.5 to 1.6 minutes. The rows took 15.4 minutes and the three
+planted faults 4.5 minutes. `signoff run signoff/fujel_margin.toml` took 98 s for its two iopen
+runs beside fujel_neg, whose times are in its own section, and `make crossings` 4 minutes 40 s on
+8 cores (tree of 77d4b2a).
 
-The whole `.ci/run` of 77d4b2a took 23.8 minutes (1,429 s) on a clean clone with an empty HOME on
-8 cores (the set-up, the layout, the measurement tests and the three configurations). It ended
-SIGNOFF PASS for fujel_pump and fujel_margin and SIGNOFF OPEN for fujel, with pw_forward the only
-open row, and caught all four planted faults. pytest gave 44 passed and 2 listed expected failures.
+The whole `.ci/run` of 901130e took 28.9 minutes (1,731 s) on a clean clone with an empty HOME on
+8 cores (the set-up, the layout, the measurement tests and the four configurations). It ended
+SIGNOFF PASS for fujel_pump, fujel_margin and fujel_neg and SIGNOFF OPEN for fujel, with
+pw_forward the only open row, and caught all five planted faults. pytest gave 47 passed and 2
+listed expected failures.
 
 ## Listed misses
 

@@ -60,7 +60,7 @@ to VOUT while the comparator's inputs still see it, and CLK is then gated at the
 ## Results
 
 The figures come from the whole `signoff run` of `signoff/fujel.toml`, `signoff/fujel_pump.toml`
-and `signoff/fujel_margin.toml` in the `.ci/run` of 77d4b2a, with the pump core simulated from its
+and `signoff/fujel_margin.toml` in the `.ci/run` of 901130e, with the pump core simulated from its
 extracted layout (Magic, capacitance only) and the other blocks from their schematics. The corners
 are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C,
 low). The load is a sink of up to 20 uA on 20 pF.
@@ -69,22 +69,22 @@ low). The load is a sink of up to 20 uA on 20 pF.
 |---|---|---|---|---|---|
 | mean VOUT at 10 uA | 4.80 to 5.20 V | 4.966 V | | | transistors, extracted core |
 | mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 4.970 / 4.976 V | 5.089 / 4.976 V | 4.988 / 4.967 V | transistors, extracted core |
-| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.936 to 4.985 V | | | transistors, extracted core |
+| mean VOUT, 10 mismatch samples at 10 uA | 4.80 to 5.20 V | 4.938 to 5.026 V | | | transistors, extracted core |
 | wake-up to 4.80 V at 20 uA | 10 us at most | 1.98 us | 2.27 us | 1.86 us | transistors, extracted core |
-| open-loop current at 5.0 V, 20 mismatch samples | 35 uA at least | | 53.68 to 53.92 uA | | transistors, extracted core |
+| open-loop current at 5.0 V, 20 mismatch samples | 35 uA at least | | 53.73 to 53.95 uA | | transistors, extracted core |
 | open-loop current at 5.0 V, 1.62 V, -40 C, low passives, slow / fast transistors | 40 uA at least | | 41.24 uA | 42.57 uA | transistors, extracted core |
 | open-loop current of the pump core alone at 5.0 V | 35 uA at least | 68.01 uA | 55.80 uA | 75.04 uA | extracted core |
 | g5v0d10v5 gate-source / gate-bulk | 5.5 V at most | 3.48 / 3.58 V | 3.38 / 3.38 V | 3.64 / 3.87 V | transistors, extracted core |
 | g5v0d10v5 drain-source | 6.0 V at most | 5.18 V | 5.18 V | 5.15 V | transistors, extracted core |
-| any pair of a 1.8 V device | 2.1 V at most | 1.94 V | 1.81 V | 2.09 V | transistors, extracted core |
+| any pair of a 1.8 V device | 2.1 V at most | 1.94 V | 1.80 V | 2.09 V | transistors, extracted core |
 | deep n-well junction forward voltage | 0.3 V at most | 0.032 V | 0.029 V | 0.040 V | transistors, extracted core |
 | switched p-well over the lower diffusion in it | 0.5 V at most | **0.836 V** | **0.902 V** | **0.761 V** | transistors, extracted core |
 | power-down supply current, with 0.5 uA for the sequencer | 2 uA at most | 0.57 uA | 0.56 uA | 0.58 uA | transistors, extracted core |
 | VOUT 2 us after EN falls | 100 mV at most | 0.06 mV | 0.04 mV | 0.06 mV | transistors, extracted core |
-| supply current in regulation at 10 uA | 400 uA at most | 131.0 uA | | | transistors, extracted core |
-| ripple at 20 uA (stretch, ff) | 250 mV at most | 242 mV | 253 mV | 204 mV | transistors, extracted core |
-| supply current at 10 uA (stretch) | 250 uA at most | 131.0 uA | | | transistors, extracted core |
-| model's wake-up against the transistors' | 15% at most | 2.58% | 4.96% | 0.44% | model and transistors |
+| supply current in regulation at 10 uA | 400 uA at most | 131.1 uA | | | transistors, extracted core |
+| ripple at 20 uA (stretch, ff) | 250 mV at most | 242 mV | 254 mV | 203 mV | transistors, extracted core |
+| supply current at 10 uA (stretch) | 250 uA at most | 131.1 uA | | | transistors, extracted core |
+| model's wake-up against the transistors' | 15% at most | 2.60% | 4.96% | 0.45% | model and transistors |
 | sequencer setup / hold slack, 5% derate | 0 ns at least | | 9.724 / 0.094 ns (ss_100C_1v60) | 9.868 / 0.057 ns (ff_n40C_1v95) | routed sequencer |
 | sequencer leakage at ff_100C_1v95 | 0.5 uA at most | | | 0.443 uA | routed sequencer, Liberty |
 
@@ -125,17 +125,17 @@ The pump follows Equation (1) of "Evaluation of Charge Transfer Blocks in CP Cir
 Topologies", Vout = (N+1)VDD - N·Iout/(f·Cp) less the ohmic and stray losses, as a ladder of
 four stages that also charges its inner nodes from 0 V. The model bench measures its parameters
 at each corner from block runs, and `doc/model.md` gives the ports, equations and parameters. The
-table below comes from the model bench in the whole run of 77d4b2a, on transistors with the pump
+table below comes from the model bench in the whole run of 901130e, on transistors with the pump
 core extracted.
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
-| open-circuit voltage of the pump line | 8.056 V | 7.427 V | 8.783 V |
-| output resistance of the pump line | 44.9 kOhm | 44.3 kOhm | 50.0 kOhm |
-| effective pump capacitance, N/(f·Rout) | 3.56 pF | 3.61 pF | 3.20 pF |
-| loss a stage | 0.236 V | 0.168 V | 0.279 V |
+| open-circuit voltage of the pump line | 8.051 V | 7.427 V | 8.784 V |
+| output resistance of the pump line | 44.8 kOhm | 44.3 kOhm | 50.0 kOhm |
+| effective pump capacitance, N/(f·Rout) | 3.57 pF | 3.61 pF | 3.20 pF |
+| loss a stage | 0.237 V | 0.168 V | 0.279 V |
 | precharge level | 0.940 V | 0.644 V | 1.232 V |
-| wake-up to 4.80 V, model / transistors | 1.928 / 1.979 us | 2.154 / 2.267 us | 1.848 / 1.857 us |
+| wake-up to 4.80 V, model / transistors | 1.927 / 1.979 us | 2.154 / 2.267 us | 1.848 / 1.857 us |
 
 ## Layout
 
@@ -145,7 +145,7 @@ The pump core (fujel_pump) is drawn in Magic by `layout/fujel_pump.tcl` with the
 generators, a column a stage from VDD on the left to VOUT on the right. It is 29,539 um2 (about
 240 by 123 um), passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its
 schematic in LVS, and carries 1,751 fF of extracted wiring (the pump's own run in the CI of
-77d4b2a). The clock generator, divider,
+901130e). The clock generator, divider,
 comparator and discharge switch are not drawn yet, and the sequencer is routed on its own
 (690.7 um2).
 
@@ -198,7 +198,7 @@ start).
 
 | item | figure | reason |
 |---|---|---|
-| switched p-wells of the pump | 0.755 to 0.902 V against 0.5 V (CI of 77d4b2a) | When the output node of a stage falls at each swap, Cmid holds the p-well at the input node, and the well switch's gate drive equals the forward voltage it is to relieve, so the source or drain junction conducts first. Sizes and three structures were tried and are recorded in the note on the pump well switches. |
+| switched p-wells of the pump | 0.754 to 0.902 V against 0.5 V (CI of 901130e) | When the output node of a stage falls at each swap, Cmid holds the p-well at the input node, and the well switch's gate drive equals the forward voltage it is to relieve, so the source or drain junction conducts first. Sizes and three structures were tried and are recorded in the note on the pump well switches. |
 | deep n-well ties in LVS | not checked by LVS | Magic extracts no well junction, so `make wells` follows each deep n-well from its port label instead. |
 
 The curves are drawn by `tools/datasheet_plots.py` and `tools/layout_png.py` (`make figures`)

@@ -80,17 +80,16 @@ for the same state. The wake-up time runs from EN at half supply to VOUT first a
 The bench prints wake_err_pct, both wake-up times, the model's mean VOUT from 5 to 6 us and every
 parameter. Any failed run, missing figure or unreadable value ends it with a non-zero exit.
 
-Results of `signoff sim signoff/fujel.toml model --corner tt,ss,ff --samples 0 -j 3` on the tree
-of 77d4b2a, the three corners side by side, with the pump core extracted and the other blocks from
-their schematics; the model bench in the whole run of the `.ci/run` of 77d4b2a gave the same
-figures. The run time is the longer of the two simulations that run side by side in the first:
+Results of the model bench in the whole run of the `.ci/run` of 901130e, the three corners side by
+side with the other benches, with the pump core extracted and the other blocks from their
+schematics. The run time is that of the whole bench, whose two long simulations run side by side:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| wake_err_pct | 2.58 | 4.96 | 0.44 |
-| t_wake_model_us | 1.928 | 2.154 | 1.848 |
+| wake_err_pct | 2.60 | 4.96 | 0.45 |
+| t_wake_model_us | 1.927 | 2.154 | 1.848 |
 | t_wake_transistor_us | 1.979 | 2.267 | 1.857 |
-| vout_mean_model_v (20 uA) | 4.982 | 4.987 | 4.990 |
-| pump_iout_low_ua (3.5 V), pump_iout_high_ua (5.0 V) | 101.5, 68.1 | 88.6, 54.8 | 105.8, 75.7 |
-| pump_open_v, pump_rout_kohm | 8.056, 44.9 | 7.427, 44.3 | 8.783, 50.0 |
-| bench run time | 75 s | 86 s | 79 s |
+| vout_mean_model_v (20 uA) | 4.982 | 4.987 | 4.992 |
+| pump_iout_low_ua (3.5 V), pump_iout_high_ua (5.0 V) | 101.5, 68.0 | 88.6, 54.8 | 105.8, 75.7 |
+| pump_open_v, pump_rout_kohm | 8.051, 44.8 | 7.427, 44.3 | 8.784, 50.0 |
+| bench run time | 87 s | 97 s | 90 s |

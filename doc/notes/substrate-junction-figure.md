@@ -12,15 +12,15 @@ row).
 - The clock generator's p2 driver (xm109, W = 120 um) holds p2, and at the start of each p2 rise
   p2 dips 0.33 V below ground for about 0.1 ns at ss (ncycle, scratch run c2). In fujel_neg p2
   carries one pump capacitor where fujel's carries two, so the channel charge of the 360 um
-  pull-up as it turns on moves p2 twice as far. This is the largest figure that stays, 0.29 V at
-  ss in the scratch run c9, and it is why the row's margin is small.
+  pull-up as it turns on moves p2 twice as far. This is the largest figure that stays, 0.288 V at
+  ss in the `.ci/run` of 901130e, and it is why the row's margin is small.
 - The comparator's enable edges pushed its internal nodes below ground (note on the comparator's
   first cut), which the row found as well.
 
 ## Found in fujel, no row
 
-Read from the raw files of fujel's last whole run on the working tree before this change (cycle,
-pump core extracted), the figure is 0.47, 0.51 and 0.41 V at tt, ss and ff, at 0 and at 20 uA.
+In the cycle runs of the `.ci/run` of 901130e (pump core extracted) the figure is 0.370, 0.360 and
+0.358 V at tt, ss and ff, at 0 and at 20 uA.
 Each time it is fujel_div's switch MSW, whose drain (the lower leg's bottom) is kicked below
 ground when div_en falls at the end of the divider hold, 4 us after EN falls, with VOUT already
 discharged. The channel charge of the 25 um switch lands on a node held only by 1.1 MOhm of the
