@@ -99,7 +99,7 @@ The four planted faults were caught in the same run:
 fujel_neg holds the antenna switch's off-state gates and wells at -3.0 V, so that an RF swing of
 2.5 V peak can neither turn an off device on nor put more than 5.5 V across its gate. It is a
 second macro from fujel's blocks where they serve: the pin receivers, CLK pin gate and sequencer
-(`spice/fujel_glue.spice`, shared by both top cells), the clock generator unchanged, and fujel's
+(`spice/fujel_glue.spice`, shared by both top cells), the same clock generator, and fujel's
 charge-transfer stage in a three-stage chain of switched polarity. The chain's VSS end is its
 output and VNEG its input, so charge is taken out of VNEG, and every deep n-well sits on VDD. A
 5.6 MOhm divider from VREF to VNEG puts its tap at VSS for VNEG = -3.0 V, a comparator with a PMOS
