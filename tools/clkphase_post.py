@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Figures of one clkphase run read from its raw file: phase overlap, boost margin, rest state and pulses after a trip."""
 
-import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, boost_margins, first_crossing, full_edges, peak_between, read_raw, run_deck, swap_overlaps  # noqa: E402
+from fujel_measure import MeasureError, boost_margins, first_crossing, full_edges, peak_between, post_parser, read_raw, run_deck, swap_overlaps  # noqa: E402
 
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
@@ -78,9 +76,7 @@ def pulses_after_trip(waves, edges, middle):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--deck", default="run.sp")
+    parser = post_parser()
     parser.add_argument("--raw", default="clkphase.raw")
     arguments = parser.parse_args()
     folder = Path(arguments.dir)

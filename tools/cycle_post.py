@@ -4,15 +4,13 @@
 fujel's output is VOUT (the defaults); fujel_neg's is VNEG, which regulates below ground, so its wake-up
 crossing falls and a trip is counted as it falls."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, first_crossing, found, full_edges, furthest_mean, mean_between, peak_to_peak, print_stress, read_listing, read_raw, run_deck, stress, window_means  # noqa: E402
+from fujel_measure import MeasureError, first_crossing, found, full_edges, furthest_mean, mean_between, peak_to_peak, post_parser, print_stress, read_listing, read_raw, run_deck, stress, window_means  # noqa: E402
 
 WINDOW_S = 1e-6
 STEP_S = 0.05e-6
@@ -47,9 +45,7 @@ def transfers_after(trips, rises, period):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--deck", default="run.sp")
+    parser = post_parser()
     parser.add_argument("--raw", default="cycle.raw")
     parser.add_argument("--listing", default="cycle.lst")
     parser.add_argument("--output", default="vout", help="the regulated node")

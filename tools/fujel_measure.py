@@ -1,7 +1,9 @@
 """Stress, ripple, windowed means and full-swing edges from an ngspice transient and its expanded listing."""
 
+import argparse
 import dataclasses
 import math
+import os
 import re
 from pathlib import Path
 
@@ -255,6 +257,8 @@ def stress(devices, waves):
     worst = {name: Worst() for name in STRESS_FIGURES}
     for device in devices:
         volts = [waves.voltage(node) for node in device.nodes]
+        if device.channel == "n" and device.nodes[3].lower() in GROUND:
+            worst["sub_fwd_max_v"].take(np.maximum(-np.minimum(volts[0], volts[2]), 0.0), device.name, waves.time)
         if device.kind in ("hv_nmos", "hv_pmos"):
             drain, gate, source, bulk = volts
             lower, upper = np.minimum(drain, source), np.maximum(drain, source)
@@ -267,9 +271,6 @@ def stress(devices, waves):
         elif device.kind == "lv_mos":
             stack = np.vstack(volts)
             worst["v_lv_max_v"].take(stack.max(axis=0) - stack.min(axis=0), device.name, waves.time)
-        if device.channel == "n" and device.nodes[3].lower() in GROUND:
-            lower = np.minimum(volts[0], volts[2])
-            worst["sub_fwd_max_v"].take(np.maximum(-lower, 0.0), device.name, waves.time)
         elif device.kind == "dnw_diode":
             # a junction that never conducts forward reads 0 V, not its reverse bias
             anode, cathode = volts
@@ -283,6 +284,14 @@ def found(worst):
     if missing:
         raise MeasureError(f"no device for {', '.join(missing)}")
     return {name: figure for name, figure in worst.items() if figure.device}
+
+
+def post_parser():
+    """A post script's argument parser with the run folder and deck that signoff gives every post."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--deck", default="run.sp")
+    return parser
 
 
 def print_stress(worst):

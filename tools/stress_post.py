@@ -1,19 +1,15 @@
 #!/usr/bin/env python3
 """Stress and well-junction figures of a block bench, from its raw file and expanded listing."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from fujel_measure import MeasureError, deck_stop_time, found, print_stress, read_listing, read_raw, stress  # noqa: E402
+from fujel_measure import MeasureError, deck_stop_time, found, post_parser, print_stress, read_listing, read_raw, stress  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--deck", default="run.sp")
+    parser = post_parser()
     parser.add_argument("name", help="the bench's raw file and listing are NAME.raw and NAME.lst")
     arguments = parser.parse_args()
     folder = Path(arguments.dir)
