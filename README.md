@@ -327,7 +327,10 @@ The whole `.ci/run` of 901130e took 28.9 minutes (1,731 s) on a clean clone with
 8 cores (the set-up, the layout, the measurement tests and the four configurations). It ended
 SIGNOFF PASS for fujel_pump, fujel_margin and fujel_neg and SIGNOFF OPEN for fujel, with
 pw_forward the only open row, and caught all five planted faults. pytest gave 47 passed and 2
-listed expected failures.
+listed expected failures. The `.ci/run` of d0a4305, which changes only how the post scripts are
+written, gave the same verdicts and the same worst figures in 30.0 minutes (1,799 s): fujel's rows
+took 966 s there and fujel_neg's 404 s, against 923 and 369 s. CI is at its 30-minute budget with
+no margin.
 
 ## Listed misses
 
