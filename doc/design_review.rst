@@ -359,3 +359,9 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
        regulation deck (nreg), the open-loop deck is 1.5 us, and rows share runs at 0 and
        10 uA.
      - The CI time recorded in the README at each landing
+   * - L6
+     - At light load the divider's tap lags VOUT on the wake-up slope, so VOUT overshoots the window
+       after READY rises.
+     - medium
+     - Circuit unchanged. The datasheet states READY and the steady-state rows.
+     - No row. Datasheet, Pins, Operation and Results

@@ -39,7 +39,7 @@ reason.
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | function_tt, mean VOUT at 10 uA | 4.80 to 5.20 V | 4.966 V | | | met |
-| reg_window, mean VOUT at 0 / 20 uA | 4.80 to 5.20 V | 4.970 / 4.976 V | 5.089 / 4.976 V | 4.988 / 4.967 V | met |
+| reg_window, steady state, the mean VOUT furthest from 5.0 V over 1 us windows across the 4 us that end where EN falls, 0 / 20 uA | 4.80 to 5.20 V | 4.970 / 4.976 V | 5.089 / 4.976 V | 4.988 / 4.967 V | met |
 | reg_window_mismatch, 10 samples at 10 uA | 4.80 to 5.20 V | 4.938 to 5.026 V | | | met |
 | wake at 20 uA | 10 us at most | 1.98 us | 2.27 us | 1.86 us | met |
 | open_loop, 20 samples | 35 uA at least | | 53.73 to 53.95 uA | | met |

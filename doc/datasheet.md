@@ -32,7 +32,7 @@ power-down the macro draws leakage only.
 | EN | input | VDD | high to run, low for power-down at once |
 | RST_N | input | VDD | active-low reset of the sequencer, which also powers the macro down |
 | VREF | input | 1.2 V | reference, loaded by a gate only |
-| READY | output | VDD | high once VOUT has first reached regulation after EN rose |
+| READY | output | VDD | high from the first comparator trip after EN rose. At light load VOUT can still be above 5.20 V for a short while after READY rises. |
 
 ## Operating conditions
 
@@ -50,7 +50,9 @@ EN rising starts a wake-up. After the enable synchroniser the discharge switch o
 divider closes and the comparator is biased, and 16 clock cycles later the pump clock is enabled.
 From then on the clock generator passes CLK only while the comparator's output `above` is low, so
 the pump skips cycles once VOUT has reached about 5.0 V (the divider's ratio of 4.143 times VREF).
-READY rises at the first synchronised `above` after the pump clock was enabled.
+READY rises at the first synchronised `above` after the pump clock was enabled. This first trip
+comes late on the rising slope, because the divider's tap lags VOUT while it rises, so at light
+load VOUT overshoots the window after it.
 
 EN or RST_N low powers the macro down at once, with no clock needed: the pump clock stops, all
 four phases rest low, the comparator is cut off and the discharge switch takes VOUT to ground
@@ -87,6 +89,10 @@ low). The load is a sink of up to 20 uA on 20 pF.
 | model's wake-up against the transistors' | 15% at most | 2.60% | 4.96% | 0.45% | model and transistors |
 | sequencer setup / hold slack, 5% derate | 0 ns at least | | 9.724 / 0.094 ns (ss_100C_1v60) | 9.868 / 0.057 ns (ff_n40C_1v95) | routed sequencer |
 | sequencer leakage at ff_100C_1v95 | 0.5 uA at most | | | 0.443 uA | routed sequencer, Liberty |
+
+The mean VOUT and ripple rows are steady-state figures, taken over the 4 us before EN falls. Just
+after a wake-up at light load VOUT overshoots, and its 1 us mean exceeds 5.20 V for a short while,
+which fails the window at the slow corner with no load in a mismatch sample.
 
 The sequencer's self-checking bench found no failure on its RTL or on its 59-cell Yosys netlist,
 the reset test found no unknown output, and the routed sequencer (61 cells, 690.7 um2) has no
