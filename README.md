@@ -302,7 +302,7 @@ Icarus Verilog, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scr
 The crossings of the ranges (slow transistors with low passives, fast ones cold, and so on) are a
 recorded sweep, not a configuration that CI runs: `sweeps/crossings.toml` takes every block's
 shortest bench and the macro's open-loop current to five crossings in about 5 minutes on 8 cores,
-which CI's 30 minutes do not leave room for, and its cycle runs take about 6 minutes each. The
+which CI's 45 minutes do not leave room for, and its cycle runs take about 6 minutes each. The
 datasheet records the sweep with the tree that made it. The one crossing row that gates is the
 open-loop target of 40 uA at 1.62 V and -40 C with low passives, for slow and for fast
 transistors: it is the row `open_loop_low_passives` of `signoff/fujel_margin.toml`, which CI runs
@@ -327,10 +327,12 @@ The whole `.ci/run` of 901130e took 28.9 minutes (1,731 s) on a clean clone with
 8 cores (the set-up, the layout, the measurement tests and the four configurations). It ended
 SIGNOFF PASS for fujel_pump, fujel_margin and fujel_neg and SIGNOFF OPEN for fujel, with
 pw_forward the only open row, and caught all five planted faults. pytest gave 47 passed and 2
-listed expected failures. The `.ci/run` of d0a4305, which changes only how the post scripts are
-written, gave the same verdicts and the same worst figures in 30.0 minutes (1,799 s): fujel's rows
-took 966 s there and fujel_neg's 404 s, against 923 and 369 s. CI is at its 30-minute budget with
-no margin.
+listed expected failures. The `.ci/run` of 5e82140, whose decks, circuits and measurement are
+those of d0a4305, gave the same verdicts and the same worst figures in 43.5 minutes (2,608 s):
+fujel's rows took 1,568 s and its faults 317 s, fujel_neg's rows 496 s and its fault 61 s, and
+fujel_margin 141 s. Its fujel cycle runs took 5.5 to 9.1 minutes each against 3.6 to 5.4 minutes
+in the run of 901130e, so the same decks ran about 1.6 times slower. CI's budget is 45 minutes on
+8 cores, and that run left 1.5 minutes of it.
 
 ## Listed misses
 
