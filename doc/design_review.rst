@@ -365,3 +365,67 @@ Findings that belong to parts not built yet are listed in ``signoff/pending``.
      - medium
      - Circuit unchanged. The datasheet states READY and the steady-state rows.
      - No row. Datasheet, Pins, Operation and Results
+
+Review of the negative-output variant and of the forward p-wells
+------------------------------------------------------------------
+
+fujel_neg's first cut was read in its netlists, benches and notes, and the ncycle and well runs of
+the CI of f97eb22 were read again. None of these fixes is built yet. Each is listed in
+``signoff/pending`` under the key named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The VREF pin charges and discharges fujel_neg's divider capacitors at each wake-up and
+       power-down, and ``vref_current`` was redefined as the regulation-window mean after its
+       largest 1 us mean failed.
+     - high
+     - Not built. A follower of VREF inside the macro drives the divider's top, and the row goes
+       back to the largest 1 us mean over the whole cycle run, either sign.
+     - ``review_m1_vref_follower`` in ``signoff/pending``
+   * - M2
+     - With VREF at 0 V or late, ``above`` is high at once, so READY rises with the output far
+       from its level in both macros.
+     - high
+     - Not built. READY on the first rising edge of ``above`` after the pump clock starts, decks
+       with VREF late and held at 0 V, and the datasheet requiring VREF settled before EN.
+     - ``review_m2_ready_without_vref`` in ``signoff/pending``
+   * - M3
+     - fujel_neg's switched p-wells are forward at the first edges after a power-up, and no row
+       judges a cold start. The well areas allow for 20 um well switches.
+     - medium
+     - Not built. A power-up deck judged by ``pw_forward`` at every corner, and the well areas
+       brought up to date.
+     - ``review_m3_pwell_powerup`` in ``signoff/pending``
+   * - M4
+     - The level shifter's hardest flip, fast NMOS with slow PMOS at 1.62 V and -40 C, is at no
+       corner, and no row judges its delay.
+     - medium
+     - Not built. Rows on the flip delay and the gate-source voltage with VNEG at -3.45 V, also
+       at fs and sf.
+     - ``review_m4_shifter_corners`` in ``signoff/pending``
+   * - M5
+     - ncycle ends before the divider hold, so fujel_neg's normal power-down is never simulated.
+     - medium
+     - Not built. ncycle runs past the hold's end, and the power-down, VREF and junction figures
+       are taken there.
+     - ``review_m5_neg_hold_end`` in ``signoff/pending``
+   * - M6
+     - The planted fault ``tests/faults/npump_dnw_tie.patch`` is caught by a run that stalls into
+       its time-out.
+     - medium
+     - Not built. The fault is caught by ``npump_dnw_forward`` from a run that finishes.
+     - ``review_m6_neg_fault_timeout`` in ``signoff/pending``
+   * - M7
+     - The vertical NPN of each switched p-well is in no netlist, so the cost of L2 is not
+       simulated.
+     - medium
+     - Not built. The kit's npn_05v5, scaled to each diffusion, in both well netlists.
+     - ``review_m7_pwell_npn`` in ``signoff/pending``

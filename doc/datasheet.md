@@ -92,7 +92,8 @@ low). The load is a sink of up to 20 uA on 20 pF.
 
 The mean VOUT and ripple rows are steady-state figures, taken over the 4 us before EN falls. Just
 after a wake-up at light load VOUT overshoots, and its 1 us mean exceeds 5.20 V for a short while,
-which fails the window at the slow corner with no load in a mismatch sample.
+which fails the window at the slow corner with no load in a mismatch sample (on transistors, pump
+core extracted).
 
 The sequencer's self-checking bench found no failure on its RTL or on its 59-cell Yosys netlist,
 the reset test found no unknown output, and the routed sequencer (61 cells, 690.7 um2) has no
